@@ -1,0 +1,75 @@
+#-------------------------------------------------------------------------------
+# Makefile    Netlists, cosim library, tests and the typical pulse
+#-------------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+JOBS       ?= $(shell nproc)
+
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+COSIM      := build/cosim/flecam_seq_top.so
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup netlists cosim test pytest pulse clean
+
+all: netlists cosim
+
+#------------------------------------------------------------------ set-up
+# The simulators, xschem, Verilator and signoff come with the machine; a
+# missing one stops here rather than in a bench.
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice xschem verilator iverilog signoff; do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool not found"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+
+#------------------------------------------------------------------ netlists
+# xschem keeps the top cell's .subckt lines as comments; they are restored so
+# that hand-run decks can include the netlist as it is.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/xschem/$*.raw.spice > $@
+	rm -f build/xschem/$*.raw.spice
+
+
+#------------------------------------------------------------------ cosim
+# vlnggen builds in its working folder and names the library after the first
+# .v file, so the top goes first. It exits 0 on a failed build, hence the test.
+SEQ_RTL    := rtl/flecam_seq_top.v rtl/flecam_seq.sv
+
+cosim: $(COSIM)
+
+$(COSIM): $(SEQ_RTL)
+	verilator --lint-only -Wall --top-module flecam_seq_top $(SEQ_RTL)
+	@mkdir -p build/cosim
+	rm -f $@
+	cd build/cosim && ngspice vlnggen $(SEQ_RTL:%=$(CURDIR)/%)
+	test -f $@
+
+#------------------------------------------------------------------ tests
+# Every configuration is run whole; signoff's exit status decides.
+test: all
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+#------------------------------------------------------------------ main job
+pulse: all
+	signoff sim signoff/flecam.toml pulse --corner typical --out build/pulse -j $(JOBS)
+	$(PYTHON) model/plot_pulse.py build/pulse doc/pulse_typical.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+FLECAM design review
+====================
+
+1. Findings against the plan
+----------------------------
+
+The plan was read by reviewers who had no part in it, working concrete cases by
+hand. Each finding below was accepted with its failing case and changed the
+plan before any circuit was drawn. The table gives the failing case, its
+severity, the fix and the run that covers it. A run named as pending is on the
+list in ``signoff/pending`` and is not yet made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - EN opens at the 64th crossing but RUN waits for the next clock edge.
+       The drained bridge charge crosses VREF again, the count reaches 65 and
+       the anodic end wraps.
+     - serious
+     - One terminal flop clocked by PKT drops EN and RUN together without a
+       clock. The counter saturates at the target and at zero, and the
+       toggle emits no PKT when RUN falls.
+     - pulse bench figures ``packets_after_terminal`` (row
+       ``terminal_overrun``) and ``count_error`` at every corner and rail.
+       The five-step clock-phase run and the sequencer testbench case are
+       pending.
+   * - R2
+     - The packet formula C VREF + I x loop delay ignores the low electrode
+       pin on RET, about 1.2 pF, and over-predicts by 7 to 8 %.
+     - serious
+     - The loop bench prints ``t_off_ns`` and ``charge_pc``. The error model
+       takes C_low from the netlist with the first-packet and drain terms.
+     - loop bench at every corner. The error model and its row
+       ``model_delivered`` are pending.
+   * - R3
+     - At slow_cold with the 1.0 V rail the capacitor slews at only
+       6.8 mV/ns, and a plain 10/0.5 pair at 25 uA a side takes 2 to 3.7 ns.
+     - serious
+     - A wide-band PMOS preamplifier ahead of the latch, with the pair's
+       n-well on its source and about 100 uA in the comparator.
+     - comparator bench (6.8 mV/ns into the toggle input, row
+       ``comparator_delay``) and loop bench at slow_cold, rail 0.
+   * - R4
+     - A non-overlap made at 1.2 V does not survive level shifters whose
+       rising and falling delays differ by 0.85 ns at slow_cold, so ST_new can
+       close while RS_new still conducts.
+     - moderate
+     - One shifter per path. Break-before-make is made in the VDDH domain
+       from the driven gate levels, and ST1 and ST2 never conduct together.
+     - loop bench figure ``break_margin_ns`` (row ``break_margin``, zero or
+       above) at every corner and rail.
+   * - R5
+     - A shorted or 1 kOhm electrode at fast_hot charges the unit capacitor to
+       several volts within one loop delay and overstresses the thin-oxide
+       comparator input.
+     - serious
+     - An hv clamp on each unit-capacitor node, and sequencer aborts for
+       over-rate and timeout.
+     - Clamp in the schematic. The electrode-fault bench (tests/cases) and
+       the abort cases of the sequencer testbench are pending.
+   * - R6
+     - A combinational terminal decode of the PKT counter glitches at
+       multi-bit steps and reaches the clock domain unsynchronised.
+     - serious
+     - EN and RUN come from the registered terminal flag, which reaches the
+       clock domain through two flops. Direction and clear change only while
+       RUN is low.
+     - pulse bench at every corner. The randomised PKT-period testbench and
+       the flow's crossing constraints are pending.
+   * - R7
+     - With VDDH and VSTIM up and VDD absent, the shifters can power up with
+       the bridge closed.
+     - serious
+     - VDD must be up first (datasheet). The EN shifter is asymmetric and
+       powers up with EN open.
+     - ``level_shifter_en`` in the schematic. The power-up run with VDDH
+       before VDD is pending.
+   * - R8
+     - In power-down the IREF source has nowhere to go, rises or clamps into
+       VDD and hides up to 10 uA of leakage.
+     - moderate
+     - IREF is steered to VSS through an on NMOS and every mirror branch is
+       cut. Benches feed IREF from its own supply node.
+     - standby bench figures ``idd_vdd_ua``, ``idd_vddh_ua`` with sign and
+       ``iref_v``.
+
+2. Findings of the second review
+--------------------------------
+
+A second reading of the plan and the specification raised the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 4095-packet pulse (9.8 nC) charges the electrode capacitor to
+       98 mV, which opposes the rail in the cathodic phase and aids it in the
+       anodic one. The current term I t_off C / (C + C_low) then differs by
+       about 26 fC a packet, about 100 pC over the pulse. The 64-packet rows
+       see only 0.03 pC of it.
+     - serious for long pulses
+     - The error model must take the electrode voltage into I. A circuit
+       correction (series resistance of about t_off / C in each unit path, so
+       that the comparator leads by the delay) and a 4095-packet residual
+       row are open.
+     - pending: error model sweep to 9.8 nC with the electrode voltage, and
+       the long-pulse residual.
+   * - S2
+     - Both phases start on path 1 and use the same packets, so a model that
+       only draws path mismatch subtracts two equal sums and prints 0 pC
+       whatever the draw. The terms that do not cancel (E1 against E2
+       capacitance, bridge injection, current and terminal overshoot) have
+       no polarity-specific parameters.
+     - serious for the ``residual_mismatch`` row
+     - The mc bench must draw pin capacitance, bridge resistance, injection
+       and terminal delay for each polarity separately, from mismatch runs of
+       the bridge and its drivers.
+     - pending with the mc bench.
+
+3. Design failures met while building
+-------------------------------------
+
+Each note gives the failure, its cause and the fix.

@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the waveform figures
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+
+NS = 1e-9
+
+
+def write_raw(path, vectors, points=None, flags="real"):
+    """An ngspice binary raw file holding the given vectors, time first."""
+    names = list(vectors)
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(table)}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+# ------------------------------------------------------------------ primitives
+
+def test_crossing_of_a_ramp():
+    time = np.linspace(0, 10 * NS, 101)
+    ramp = 0.1 * time / NS
+    assert measure.crossings(time, ramp, 0.35)[0] == pytest.approx(3.5 * NS)
+    assert len(measure.crossings(time, ramp, 0.35, rising=False)) == 0
+
+
+def test_falling_edge_is_not_a_rising_one():
+    time = np.linspace(0, 10 * NS, 101)
+    fall = 1.0 - 0.1 * time / NS
+    assert len(measure.crossings(time, fall, 0.5)) == 0
+    assert measure.crossings(time, fall, 0.5, rising=False)[0] == pytest.approx(5 * NS)
+
+
+def test_rearm_ignores_ripple_near_the_level():
+    time = np.arange(8) * NS
+    wave = np.array([0.0, 0.31, 0.29, 0.31, 0.0, 0.31, 0.0, 0.0])
+    assert len(measure.crossings(time, wave, 0.3, rearm=0.05)) == 2
+    assert len(measure.crossings(time, wave, 0.3)) == 3
+
+
+def test_integral_of_a_line():
+    time = np.linspace(0, 4, 41)
+    assert measure.integrate(time, 2 * time, 1.0, 3.0) == pytest.approx(8.0)
+    assert measure.integrate(time, np.full_like(time, 3.0), 0.25, 0.75) == pytest.approx(1.5)
+
+
+def test_integral_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.integrate(time, time, 0.5, 2.0)
+
+
+def test_high_windows():
+    time = np.arange(10.0)
+    wave = np.array([1, 1, 0, 0, 1, 1, 1, 0, 0, 1], dtype=float)
+    windows = measure.high_windows(time, wave, 0.5)
+    assert [(round(a, 3), round(b, 3)) for a, b in windows] == [(0, 1.5), (3.5, 6.5), (8.5, 9)]
+
+
+# ------------------------------------------------------------------ raw files
+
+def test_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "w.raw", {"time": time, "v(a)": 2 * time, "i(vdd)": -time})
+    waves = measure.read_raw(tmp_path / "w.raw")
+    assert np.allclose(measure.vector(waves, "a"), 2 * time)
+    assert np.allclose(waves["i(vdd)"], -time)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_truncated_raw_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "w.raw", {"time": time, "v(a)": time})
+    data = (tmp_path / "w.raw").read_bytes()
+    (tmp_path / "w.raw").write_bytes(data[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "w.raw")
+
+
+def test_garbled_header_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "w.raw", {"time": time, "v(a)": time}, flags="complex")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "w.raw")
+    (tmp_path / "x.raw").write_bytes(b"Title: x\nNo. Points: 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "x.raw")
+
+
+def test_nan_in_data_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "w.raw", {"time": time, "v(a)": np.array([0, 1, np.nan, 1, 0])})
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "w.raw")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.vector({"time": np.zeros(2)}, "c1")
+
+
+# ------------------------------------------------------------------ loop bench
+
+def loop_waves(delays, dip_at=None, dip=0.3 * NS):
+    """Ten swaps 10 ns apart. Swap k crosses on path k % 2, the other path
+    rises 3 mV after delays[k]; the gates move at fixed offsets."""
+    time = np.arange(0, 130 * NS, 0.01 * NS)
+    caps = [np.zeros_like(time), np.zeros_like(time)]
+    gates = {name: np.zeros_like(time) for name in ("gst1", "gst2", "grs1", "grs2")}
+    current = np.full_like(time, 1e-4)
+    gates["gst1"][:] = 3.3
+    gates["grs2"][:] = 3.3
+    for k, delay in enumerate(delays):
+        swap = (20 + 10 * k) * NS
+        old, new = k % 2, 1 - k % 2
+        # old path ramps up to the crossing, new path starts after the delay
+        ramp = (time > swap - 5 * NS) & (time <= swap + 1 * NS)
+        caps[old][ramp] = 0.3 + 0.06 * (time[ramp] - swap) / NS
+        rising = (time > swap + delay) & (time < swap + 6 * NS)
+        caps[new][rising] = np.maximum(caps[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
+        for name, on, at in ((f"gst{old + 1}", False, 1.5), (f"grs{new + 1}", False, 1.2),
+                             (f"gst{new + 1}", True, 2.0), (f"grs{old + 1}", True, 2.2)):
+            gates[name][time >= swap + at * NS] = 3.3 if on else 0.0
+        if dip_at == k:
+            current[(time > swap + 0.5 * NS) & (time < swap + 0.5 * NS + dip)] = 0.4e-4
+    return {"time": time, "vref": np.full_like(time, 0.3), "c1": caps[0], "c2": caps[1],
+            "e1": current * measure.R_ELECTRODE, "emid": np.zeros_like(time), **gates}
+
+
+def test_loop_known_answer():
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=4))
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["gap_ns"] == pytest.approx(0.3, abs=0.02)
+    assert figures["t_off_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["break_margin_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["charge_pc"] == pytest.approx(1e-4 * 10 * NS * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("slow", [2, 7])
+def test_loop_takes_the_worst_delay_in_either_order(slow):
+    delays = [2.0 * NS] * 10
+    delays[slow] = 2.7 * NS
+    assert measure.loop_figures(loop_waves(delays))["delay_ns"] == pytest.approx(2.7, abs=0.02)
+
+
+def test_loop_without_enough_swaps_fails():
+    waves = loop_waves([2.0 * NS] * 10)
+    waves["c2"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(waves)
+
+
+# ------------------------------------------------------------------ pulse bench
+
+def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-0.19e-3):
+    time = np.arange(0, 2000 * NS, 0.1 * NS)
+    windows = [(100 * NS, 740 * NS), (1000 * NS, 1640 * NS)]
+    enable = np.zeros_like(time)
+    for start, stop in windows:
+        enable[(time >= start) & (time < stop)] = 1.2
+    short = np.where((time < 50 * NS) | (time >= 1700 * NS), 1.2, 0.0)
+
+    caps = [np.zeros_like(time), np.zeros_like(time)]
+    count = np.zeros_like(time, dtype=int)
+    edges = [windows[0][0] + (5 + 10 * k) * NS for k in range(cathodic)]
+    edges += [windows[0][1] + (20 + 20 * k) * NS for k in range(late)]
+    anodic_edges = [windows[1][0] + (5 + 10 * k) * NS for k in range(anodic)]
+    for index, edge in enumerate(edges + anodic_edges):
+        bump = (time > edge - 4 * NS) & (time < edge + 1 * NS)
+        caps[index % 2][bump] = 0.3 + 0.05 * (time[bump] - edge) / NS
+    for edge in edges[:cathodic]:
+        count[time > edge + 1 * NS] += 1
+    count[time > windows[0][1]] += counter_slip
+    for edge in anodic_edges:
+        count[time > edge + 1 * NS] -= 1
+    bits = {f"count{bit}": np.where((count >> bit) & 1, 1.2, 0.0) for bit in range(12)}
+
+    current = np.zeros_like(time)
+    current[(time >= windows[0][0]) & (time < windows[0][1])] = 0.2e-3
+    current[(time >= windows[1][0]) & (time < windows[1][1])] = anodic_current
+    held = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))) / measure.C_ELECTRODE
+    e1 = held + current * measure.R_ELECTRODE
+    stimulus = 3.3
+    return {"time": time, "vdd": np.full_like(time, 1.2), "vref": np.full_like(time, 0.3),
+            "en": enable, "short": short, "c1": caps[0], "c2": caps[1], **bits,
+            "e1": e1, "e2": np.zeros_like(time), "emid": held,
+            "vddh": np.full_like(time, 3.3), "vstim_source": np.full_like(time, stimulus),
+            "i(vdd)": -1e-3 * (enable > 0), "i(vddh)": np.zeros_like(time),
+            "i(vstim)": -(e1 * current) / stimulus}
+
+
+def test_pulse_known_answer():
+    figures = measure.pulse_figures(pulse_waves())
+    assert figures["packets_cathodic"] == 64 and figures["packets_anodic"] == 64
+    assert figures["count_error"] == 0
+    assert figures["complete"] == 1
+    assert figures["packets_after_terminal"] == 0
+    assert figures["delivered_cathodic_pc"] == pytest.approx(128.0, rel=0.002)
+    assert figures["delivered_anodic_pc"] == pytest.approx(121.6, rel=0.002)
+    assert figures["residual_pc"] == pytest.approx(6.4, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=0.002)
+
+
+def test_pulse_residual_sign_follows_the_imbalance():
+    assert measure.pulse_figures(pulse_waves(anodic_current=-0.21e-3))["residual_pc"] == pytest.approx(-6.4, abs=0.05)
+
+
+def test_pulse_counter_slip_is_an_error():
+    figures = measure.pulse_figures(pulse_waves(counter_slip=1))
+    assert figures["count_error"] == 1
+    assert figures["complete"] == 0
+
+
+def test_pulse_short_phase_is_incomplete():
+    figures = measure.pulse_figures(pulse_waves(anodic=63))
+    assert figures["packets_anodic"] == 63
+    assert figures["complete"] == 0
+    assert figures["count_error"] == 0
+
+
+def test_pulse_counts_packets_after_the_terminal_edge():
+    assert measure.pulse_figures(pulse_waves(late=2))["packets_after_terminal"] == 2
+
+
+def test_pulse_without_a_second_phase_fails():
+    waves = pulse_waves()
+    waves["en"][waves["time"] > 900 * NS] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(waves)
+
+
+# ------------------------------------------------------------------ wake bench
+
+def wake_waves(decision_ns=150.0, extra_pulses=0, wrong=False):
+    time = np.arange(0, 1500 * NS, 0.5 * NS)
+    release = 200 * NS
+    decision = release + decision_ns * NS
+    pd = np.where(time < release, 1.2, 0.0)
+    out1 = np.where(time >= decision, 1.2, 0.0)
+    out2 = np.where(wrong & (time > release + 20 * NS) & (time < release + 30 * NS), 1.2, 0.0)
+    pkt = np.where((time >= decision) & (time < decision + 3 * NS), 1.2, 0.0)
+    for k in range(extra_pulses):
+        start = decision + (50 + 20 * k) * NS
+        pkt[(time >= start) & (time < start + 3 * NS)] = 1.2
+    return {"time": time, "vdd": np.full_like(time, 1.2), "pd": pd, "out1": out1, "out2": out2, "pkt": pkt}
+
+
+def test_wake_known_answer():
+    figures = measure.wake_figures(wake_waves())
+    assert figures["wake_ns"] == pytest.approx(150.0, abs=0.5)
+    assert figures["spurious"] == 0
+
+
+def test_wake_counts_extra_edges_and_wrong_decisions():
+    assert measure.wake_figures(wake_waves(extra_pulses=2))["spurious"] == 2
+    assert measure.wake_figures(wake_waves(wrong=True))["spurious"] == 1
+
+
+def test_wake_without_decision_fails():
+    waves = wake_waves()
+    waves["out1"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(waves)
+
+
+# ------------------------------------------------------------------ command line
+
+def test_command_prints_figures(tmp_path):
+    write_raw(tmp_path / "waves.raw", wake_waves())
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--raw", str(tmp_path / "waves.raw")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "wake_ns = 150" in done.stdout
+
+
+def test_command_fails_without_raw(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--raw", str(tmp_path / "none.raw")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
