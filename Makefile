@@ -13,7 +13,7 @@ COSIM      := build/cosim/flecam_seq_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists cosim test pytest pulse clean
+.PHONY: all setup schematics netlists cosim test pytest pulse clean
 
 all: netlists cosim
 
@@ -26,6 +26,12 @@ setup:
 	    command -v $$tool >/dev/null || { echo "setup: $$tool not found"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+
+#------------------------------------------------------------------ schematics
+# The leaf schematics are drawn from the cell tables in xschem/schematics.py
+# and committed; this rewrites them after a table is changed.
+schematics:
+	$(PYTHON) xschem/schematics.py
 
 #------------------------------------------------------------------ netlists
 # xschem keeps the top cell's .subckt lines as comments; they are restored so

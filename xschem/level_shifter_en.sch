@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 level_shifter_en.sch    1.2 V to VDDH shifter, powers up low
 ------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
+T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
 C {ipin.sym} -360 -160 0 0 {name=p1 lab=in}
 C {opin.sym} -360 -120 0 0 {name=p2 lab=out}
 C {opin.sym} -360 -80 0 0 {name=p3 lab=outb}
@@ -14,9 +15,9 @@ C {iopin.sym} -360 -40 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -360 0 0 0 {name=p5 lab=vddh}
 C {iopin.sym} -360 40 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l7 lab=inb}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=in}
-C {lab_pin.sym} 20 30 0 1 {name=l9 lab=inb}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vdd}
 T {1/0.13: own input inverter} 30 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,21 +49,21 @@ C {lab_pin.sym} 1280 0 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 1320 30 0 1 {name=l29 lab=x2}
 C {lab_pin.sym} 1320 0 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l31 lab=vddh}
+C {lab_pin.sym} 20 230 0 1 {name=l31 lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l32 lab=b}
-C {lab_pin.sym} 20 230 0 1 {name=l33 lab=a}
+C {lab_pin.sym} 20 170 0 1 {name=l33 lab=vddh}
 C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vddh}
 T {0.5/0.4: a side wins at power-up} 30 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 1 {name=l35 lab=vddh}
+C {lab_pin.sym} 280 230 0 1 {name=l35 lab=b}
 C {lab_pin.sym} 240 200 0 0 {name=l36 lab=a}
-C {lab_pin.sym} 280 230 0 1 {name=l37 lab=b}
+C {lab_pin.sym} 280 170 0 1 {name=l37 lab=vddh}
 C {lab_pin.sym} 280 200 0 1 {name=l38 lab=vddh}
 T {0.3/1: weak, b stays low at power-up} 290 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=MP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l39 lab=vddh}
+C {lab_pin.sym} 540 230 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 500 200 0 0 {name=l40 lab=a}
-C {lab_pin.sym} 540 230 0 1 {name=l41 lab=out}
+C {lab_pin.sym} 540 170 0 1 {name=l41 lab=vddh}
 C {lab_pin.sym} 540 200 0 1 {name=l42 lab=vddh}
 T {1/0.4 over 0.5/0.45: output inverters} 550 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -71,9 +72,9 @@ C {lab_pin.sym} 760 200 0 0 {name=l44 lab=a}
 C {lab_pin.sym} 800 230 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l47 lab=vddh}
+C {lab_pin.sym} 1060 230 0 1 {name=l47 lab=outb}
 C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=b}
-C {lab_pin.sym} 1060 230 0 1 {name=l49 lab=outb}
+C {lab_pin.sym} 1060 170 0 1 {name=l49 lab=vddh}
 C {lab_pin.sym} 1060 200 0 1 {name=l50 lab=vddh}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l51 lab=outb}

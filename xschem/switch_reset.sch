@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 switch_reset.sch    hv transmission gate for RS1 and RS2
 ------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
+T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -160 0 0 {name=p1 lab=a}
 C {iopin.sym} -360 -120 0 0 {name=p2 lab=b}
 C {ipin.sym} -360 -80 0 0 {name=p3 lab=gn}
@@ -20,8 +21,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l9 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
 T {16/0.45: 8 pF from 0.6 V to 0.5 mV in 5 ns at ff} 30 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=b}
+C {lab_pin.sym} 280 30 0 1 {name=l11 lab=a}
 C {lab_pin.sym} 240 0 0 0 {name=l12 lab=gp}
-C {lab_pin.sym} 280 30 0 1 {name=l13 lab=a}
+C {lab_pin.sym} 280 -30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vddh}
 T {1/0.4: token PMOS} 290 -70 0 0 0.2 0.2 {}

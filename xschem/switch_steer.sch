@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 switch_steer.sch    hv transmission gate for ST1 and ST2
 ------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
+T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -160 0 0 {name=p1 lab=a}
 C {iopin.sym} -360 -120 0 0 {name=p2 lab=b}
 C {ipin.sym} -360 -80 0 0 {name=p3 lab=gn}
@@ -20,8 +21,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l9 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
 T {10/0.45: 160 Ohm at 0.3 V, light gate} 30 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=b}
+C {lab_pin.sym} 280 30 0 1 {name=l11 lab=a}
 C {lab_pin.sym} 240 0 0 0 {name=l12 lab=gp}
-C {lab_pin.sym} 280 30 0 1 {name=l13 lab=a}
+C {lab_pin.sym} 280 -30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vddh}
 T {1/0.4: only for a clamped node} 290 -70 0 0 0.2 0.2 {}
