@@ -60,6 +60,7 @@ let gst2 = v(xdut.xcore.gst2)
 let grs1 = v(xdut.xcore.grs1)
 let grs2 = v(xdut.xcore.grs2)
 write waves.raw c1 c2 gst1 gst2 grs1 grs2 v(vref) v(e1) v(emid)
+rusage time
 quit
 .endc
 

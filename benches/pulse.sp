@@ -62,6 +62,7 @@ let c2 = v(xdut.xcore.c2)
 write waves.raw c1 c2 v(vdd) v(vddh) v(vstim_source) v(vref) v(en) v(short) v(e1) v(e2) v(emid)
 +     i(vdd) i(vddh) i(vstim) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 +     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+rusage time
 quit
 .endc
 

@@ -48,6 +48,7 @@ xls      state  s  sb  vdd  vddh  0   level_shifter
 .control
 run
 write waves.raw v(vdd) v(pd) v(out1) v(out2) v(pkt)
+rusage time
 quit
 .endc
 

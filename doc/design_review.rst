@@ -116,8 +116,11 @@ A second reading of the plan and the specification raised the two cases below.
        correction (series resistance of about t_off / C in each unit path, so
        that the comparator leads by the delay) and a 4095-packet residual
        row are open.
-     - pending: error model sweep to 9.8 nC with the electrode voltage, and
-       the long-pulse residual.
+     - The loop bench at typical with VSTIM at 3.300 V and 98 mV lower
+       (rail 1 and 0.9574) gave 2.8546 and 2.8428 pC a packet. The 11.8 fC
+       difference gives about 48 pC over 4095 packets, growing with the
+       square of the count, so 4 pC is passed near 1,200 packets. The model
+       sweep and a long-pulse residual are pending.
    * - S2
      - Both phases start on path 1 and use the same packets, so a model that
        only draws path mismatch subtracts two equal sums and prints 0 pC
@@ -134,3 +137,89 @@ A second reading of the plan and the specification raised the two cases below.
 -------------------------------------
 
 Each note gives the failure, its cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - comparator
+     - The output inverter's trip point did not follow the mirror's balance
+       voltage, which gave -9 to +10 mV of offset across corners and an
+       early, misleading trip.
+     - A replica stage copies the mirror branch, so the output trips where
+       the second stage balances.
+   * - comparator
+     - A cross-coupled load ratio of 0.8 delayed the first stage's zero
+       crossing by about 0.9 ns, and a ratio above 1 gave 27 mV of
+       hysteresis and 4.7 ns of delay.
+     - Ratio 0.5, for a gain of 2 with no hysteresis.
+   * - comparator
+     - A positive-feedback PMOS on the output latched it high, so it never
+       returned low after the reset.
+     - Removed.
+   * - comparator
+     - A single high-gain output node fed from a copy of the tail had
+       +-11 mV of offset across corners and was slower.
+     - Removed in favour of the mirrored second stage.
+   * - comparator
+     - More current in the second stage loaded the first stage and made the
+       comparator slower.
+     - The current went into a 60 uA tail instead, 0.28 ns faster.
+   * - clamp
+     - A stack of two diode-connected hv NMOS (100 um) leaked 9.7 nA at
+       0.35 V and held only 0.38 mA at 1.5 V at fast_hot.
+     - A 40 um hv NMOS whose gate is driven by a detector.
+   * - clamp
+     - A detector of two stacked hv NMOS diodes reached only 0.1 V and never
+       turned the clamp on.
+     - Three hv PMOS in series with their gates at VSS.
+   * - clamp
+     - Leakage grew with the detector width (2.9 nA at 2 um).
+     - 0.5 um detector devices and 460 kOhm of rppd.
+   * - toggle
+     - PKT stuck at the level of RUN because the delay-line nets had swapped
+       polarity.
+     - The receiver output is the delayed state and its complement follows.
+   * - toggle
+     - PKT width was uneven (5.4 and 3.6 ns at slow_cold) because the delay
+       receiver's threshold was low.
+     - Receiver PMOS 1/0.5 over NMOS 0.15/0.5 and a 30 um rppd.
+   * - level_shifter
+     - 1.27 to 1.5 ns at slow_cold, because the 3 um lv pull-down and 4 um
+       cascode lost to the PMOS loads.
+     - 6 um pull-down and 10 um cascode (two fingers), 0.34 and 0.72 ns.
+   * - level_shifter_en
+     - The EN shifter did not switch at slow_cold with 1 um pull-downs, and
+       powered up with its output high because a keeper gated by outb never
+       engaged when both nodes rose with VDDH.
+     - 4 um lv pull-down and 8 um cascode, and a pull-down on the b side
+       gated by a with a weak b-side PMOS, so the output powers up low.
+   * - switch_reset
+     - Reset of 8 pF took 6.7 ns at fast_hot with 12 um.
+     - 16 um, 5.0 ns, which adds 0.02 ns to the loop delay.
+   * - benches
+     - The whole macro's operating point failed (gmin and source stepping),
+       with trouble reported at VSTIM, while any single block alone
+       converged.
+     - Every bench ramps its supplies from zero (VDD first) and starts the
+       transient with ``uic``, so the latches start from a defined
+       power-up.
+   * - benches
+     - ngspice reads ``ne`` as the not-equal operator, so a vector of the
+       electrode's middle node named ``ne`` broke the ``write`` line.
+     - The node is ``emid``.
+   * - benches
+     - An included SPICE level that starts with a title line has that line
+       read as a circuit line.
+     - The SPICE levels open with a comment.
+   * - sequencer
+     - PD and SHORT read 0 for the first 13 ns of a cosimulation, because
+       no reset event reaches Verilator at time zero.
+     - Both are stored inverted, so cleared registers hold the sleep state.
+   * - sequencer
+     - A comment starting with the simulator's own name was read as a
+       pragma and failed lint. Icarus 13 has no ``inside`` operator.
+     - Reworded, and plain comparisons used.

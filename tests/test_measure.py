@@ -118,9 +118,10 @@ def test_missing_vector_fails():
 
 # ------------------------------------------------------------------ loop bench
 
-def loop_waves(delays, dip_at=None, dip=0.3 * NS):
+def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None):
     """Ten swaps 10 ns apart. Swap k crosses on path k % 2, the other path
-    rises 3 mV after delays[k]; the gates move at fixed offsets."""
+    rises 3 mV after delays[k]; the gates move at fixed offsets, except that
+    at swap late_off the old ST opens 0.4 ns later."""
     time = np.arange(0, 130 * NS, 0.01 * NS)
     caps = [np.zeros_like(time), np.zeros_like(time)]
     gates = {name: np.zeros_like(time) for name in ("gst1", "gst2", "grs1", "grs2")}
@@ -135,7 +136,8 @@ def loop_waves(delays, dip_at=None, dip=0.3 * NS):
         caps[old][ramp] = 0.3 + 0.06 * (time[ramp] - swap) / NS
         rising = (time > swap + delay) & (time < swap + 6 * NS)
         caps[new][rising] = np.maximum(caps[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
-        for name, on, at in ((f"gst{old + 1}", False, 1.5), (f"grs{new + 1}", False, 1.2),
+        off = 1.9 if late_off == k else 1.5
+        for name, on, at in ((f"gst{old + 1}", False, off), (f"grs{new + 1}", False, 1.2),
                              (f"gst{new + 1}", True, 2.0), (f"grs{old + 1}", True, 2.2)):
             gates[name][time >= swap + at * NS] = 3.3 if on else 0.0
         if dip_at == k:
@@ -158,6 +160,19 @@ def test_loop_takes_the_worst_delay_in_either_order(slow):
     delays = [2.0 * NS] * 10
     delays[slow] = 2.7 * NS
     assert measure.loop_figures(loop_waves(delays))["delay_ns"] == pytest.approx(2.7, abs=0.02)
+
+
+@pytest.mark.parametrize("swap", [2, 7])
+def test_loop_takes_the_longest_gap_in_either_order(swap):
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=swap, dip=0.45 * NS))
+    assert figures["gap_ns"] == pytest.approx(0.45, abs=0.02)
+
+
+@pytest.mark.parametrize("swap", [2, 7])
+def test_loop_takes_the_latest_opening_and_smallest_margin_in_either_order(swap):
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, late_off=swap))
+    assert figures["t_off_ns"] == pytest.approx(1.9, abs=0.02)
+    assert figures["break_margin_ns"] == pytest.approx(0.1, abs=0.02)
 
 
 def test_loop_without_enough_swaps_fails():

@@ -1,0 +1,133 @@
+# FLECAM
+
+FLECAM is a voltage-mode stimulator output macro for an implantable neural
+stimulator on IHP SG13G2. It connects an electrode straight to a stimulation
+rail through an sg13_hv switch bridge and meters the delivered charge in
+packets of nominally 2.4 pC (8 pF times a 0.3 V reference). The low side of
+the electrode returns through one of two 8 pF cap_cmim unit capacitors. A
+continuous-time comparator watches each capacitor, and when the active one
+reaches VREF a toggle swaps the paths, the full capacitor is reset and a 12-bit
+up/down counter in the sequencer records one packet. The cathodic phase counts
+up to the target and the anodic phase counts back to zero, which balances each
+biphasic pulse.
+
+## 1. Block diagram
+
+The signal path is shown below. Analog blocks are transistor-level xschem
+cells; the sequencer is SystemVerilog, simulated in ngspice through d_cosim and
+Verilator.
+
+```
+ VSTIM --[EN]-- TOP --+--[HS1]-- E1 ==(electrode)== E2 --[HS2]--+-- TOP
+                      |          |  \--[SH1]-- VSS  VSS --[SH2]--/  |
+                      |          +--[LS1]--+           +--[LS2]-----+
+                      |                    +--- RET ---+
+                      |            [ST1]---+           +---[ST2]
+                      |     C1 (8 pF, RS1, clamp)    C2 (8 pF, RS2, clamp)
+                      |       [CMP1: C1 > VREF]        [CMP2: C2 > VREF]
+  IREF, PD --> [bias] +--> comparator tails  |               |
+                                        [toggle, 1.2 V] <----+   RUN
+                                             |  PKT --> sequencer counter
+                     [level shifters] --> [break-before-make, VDDH] --> [drivers] --> ST1 ST2 RS1 RS2
+  sequencer: PD RUN EN POL SHORT --> [level shifters] --> [drivers] --> bridge gates
+```
+
+## 2. Results
+
+The table below gives the worst figure of each row of the specification and of
+the project's own rows over the corners typical (tt, 1.2 V, 3.3 V, 27 C),
+slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 85 C), at
+the 1.0 V rail (rail 0) and at the switch supply (rail 1). Every figure comes
+from the schematic netlists with estimated wire loads, in the run
+`signoff run signoff/flecam.toml` of 2026-12-21 on this tree. No layout is
+extracted yet, and the error model does not exist yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| loop_delay | at most 5 ns | 3.25 ns | slow_cold, rail 0 | met (schematic) |
+| swap_gap | at most 1 ns | 0 ns | every corner | met (schematic) |
+| residual | -4 to 4 pC | -0.022 pC | fast_hot, rail 0 | met (schematic) |
+| residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | open, no error model |
+| wake_time | at most 1000 ns | 3.96 ns | slow_cold | met (schematic) |
+| wake_spurious | 0 | 0 | every corner | met (schematic) |
+| powerdown_current | at most 1 uA | 0.238 uA | fast_hot | met (schematic) |
+| pulsing_power | at most 1.4 mW | 0.796 mW | typical, rail 1 | met (schematic) |
+| model_delivered | -3 to 3 % | not measured | | open, no error model |
+| pulse_count | 0 | 0 | typical, both rails | met (schematic) |
+| pulse_complete | 1 | 1 | every corner and rail | met (schematic) |
+| logic_bench, logic_reset | 0 | not measured | | open, not built |
+| flow_violations, flow_slack | 0, at least 0 ns | not measured | | open, not built |
+| loop_delay_stretch | at most 3 ns | 3.25 ns | slow_cold, rail 0 | missed (stretch, gates nothing) |
+| residual_stretch | -1 to 1 pC | -0.022 pC | fast_hot, rail 0 | met (stretch) |
+| break_margin (project) | at least 0 ns | 0.216 ns | fast_hot, rail 0 | met (schematic) |
+| terminal_overrun (project) | 0 | 0 | every corner and rail | met (schematic) |
+| comparator_delay (project) | at most 1.4 ns | 1.58 ns | slow_cold | missed (schematic), pending |
+| iref_pin_asleep (project) | 0.2 to 0.8 V | see run | every corner | project row on the standby bench |
+
+The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
+(`make pulse`, schematic). It shows 64 packets up and 64 down, no packet after
+either terminal edge and the counter back at zero, with 187.5 pC delivered in
+each phase.
+
+## 3. Pins
+
+The macro pins are listed below. Digital inputs are 1.2 V and come from the
+sequencer.
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD, VDDH, VSS | supply | 1.08 to 1.32 V core, 3.0 to 3.6 V switch supply, ground. VDD must be up before VDDH and VSTIM. |
+| VSTIM | supply | stimulation rail, 1.0 V up to VDDH and never above it |
+| E1, E2 | analog | electrode terminals |
+| IREF | input | 10 uA reference current, sunk by the macro, steered to VSS in power-down |
+| VREF | input | comparator threshold, 0.3 V |
+| PD | input | high puts the analog blocks to sleep |
+| RUN | input | high lets the toggle meter, low resets both capacitors and selects path 1 |
+| EN | input | closes the VSTIM switch |
+| POL | input | 0 is cathodic (VSTIM to E2, E1 to RET), 1 is anodic |
+| SHORT | input | connects E1 and E2 to VSS |
+| PKT | output | one rising edge per swap |
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine. The first runs the main job,
+the typical pulse, and writes its figures and `doc/pulse_typical.png`. The
+second runs the tests and the sign-off.
+
+```
+make setup pulse
+make setup test
+```
+
+`make setup` installs the Python packages of `requirements.txt` and stops if a
+tool is missing. The project needs these tools on the machine: ngspice 45 with
+XSPICE d_cosim and its `vlnggen` script, xschem, Verilator, Icarus Verilog,
+GNU make and g++, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. `make test` runs the pytest tests and then
+`signoff run` on every configuration in `signoff/`. The last line that
+`signoff` prints is its verdict, and only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failed item is on the list of open
+items, `signoff/pending`, which the run prints.
+
+## 5. Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, drawn from the cell tables of `xschem/schematics.py` |
+| spice/ | metering core, macro and sequencer wrapper as hand-written SPICE |
+| rtl/ | sequencer and its cosimulation top |
+| benches/ | ngspice decks: loop, pulse, wake, standby, comparator |
+| model/ | waveform measurement and plot scripts |
+| tests/ | known-answer tests of the measurements (own inputs in tests/cases/) |
+| signoff/ | sign-off configuration, locked limits and open items |
+| doc/ | design review and plots |
+
+Netlists and the cosimulation library are built by make into `build/`.
+
+## 6. Open items
+
+Every row not met and every part of the specification not built yet is listed
+in `signoff/pending`, which each sign-off run prints. The main open parts are
+the error model with its Monte Carlo, the rest of the sequencer (aborts,
+testbench, reset test, OpenROAD flow), the drawn metering core, the planted
+faults and the datasheet.
