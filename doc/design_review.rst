@@ -168,6 +168,26 @@ Each note gives the failure, its cause and the fix.
      - More current in the second stage loaded the first stage and made the
        comparator slower.
      - The current went into a 60 uA tail instead, 0.28 ns faster.
+   * - comparator
+     - The first cut took 1.58 ns at slow_cold against the 1.4 ns budget,
+       because the signal passed five lagging nodes (preamplifier, second
+       stage, replica stage and two inverters).
+     - The second stage was turned round so that the replica stage's output
+       falls, and one output inverter gives a sharp edge. The tail went to
+       80 uA. 1.05 ns at slow_cold.
+   * - comparator
+     - Driving the output inverter straight from the second stage tripped
+       early or late by corner, because its threshold does not follow the
+       stage's balance point.
+     - The replica stage is kept.
+   * - comparator
+     - Removing both inverters gave 1.30 ns at half swing, but the output
+       reached 90 % only at 1.94 ns, so the loop gained only 0.06 ns.
+     - The turned-round second stage with one inverter, 90 % at 1.22 ns.
+   * - comparator
+     - Larger output devices and longer PMOS mirrors made it slower, because
+       they load the second-stage nodes.
+     - Half-size replica devices and 0.13 um mirrors.
    * - clamp
      - A stack of two diode-connected hv NMOS (100 um) leaked 9.7 nA at
        0.35 V and held only 0.38 mA at 1.5 V at fast_hot.

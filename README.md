@@ -44,29 +44,34 @@ extracted yet, and the error model does not exist yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| loop_delay | at most 5 ns | 3.25 ns | slow_cold, rail 0 | met (schematic) |
-| swap_gap | at most 1 ns | 0 ns | every corner | met (schematic) |
-| residual | -4 to 4 pC | -0.022 pC | fast_hot, rail 0 | met (schematic) |
+| loop_delay | at most 5 ns | 2.74 ns | slow_cold, rail 0 | met (schematic) |
+| swap_gap | at most 1 ns | 0 ns | every corner and rail | met (schematic) |
+| residual | -4 to 4 pC | -0.024 pC | fast_hot, rail 0 | met (schematic) |
 | residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | open, no error model |
-| wake_time | at most 1000 ns | 3.96 ns | slow_cold | met (schematic) |
+| wake_time | at most 1000 ns | 4.12 ns | slow_cold | met (schematic) |
 | wake_spurious | 0 | 0 | every corner | met (schematic) |
-| powerdown_current | at most 1 uA | 0.238 uA | fast_hot | met (schematic) |
-| pulsing_power | at most 1.4 mW | 0.796 mW | typical, rail 1 | met (schematic) |
+| powerdown_current | at most 1 uA | 0.262 uA | fast_hot | met (schematic) |
+| pulsing_power | at most 1.4 mW | 0.775 mW | typical, rail 1 | met (schematic) |
 | model_delivered | -3 to 3 % | not measured | | open, no error model |
 | pulse_count | 0 | 0 | typical, both rails | met (schematic) |
 | pulse_complete | 1 | 1 | every corner and rail | met (schematic) |
 | logic_bench, logic_reset | 0 | not measured | | open, not built |
 | flow_violations, flow_slack | 0, at least 0 ns | not measured | | open, not built |
-| loop_delay_stretch | at most 3 ns | 3.25 ns | slow_cold, rail 0 | missed (stretch, gates nothing) |
-| residual_stretch | -1 to 1 pC | -0.022 pC | fast_hot, rail 0 | met (stretch) |
+| loop_delay_stretch | at most 3 ns | 2.74 ns | slow_cold, rail 0 | met (stretch, gates nothing) |
+| residual_stretch | -1 to 1 pC | -0.024 pC | fast_hot, rail 0 | met (stretch, gates nothing) |
 | break_margin (project) | at least 0 ns | 0.216 ns | fast_hot, rail 0 | met (schematic) |
 | terminal_overrun (project) | 0 | 0 | every corner and rail | met (schematic) |
-| comparator_delay (project) | at most 1.4 ns | 1.58 ns | slow_cold | missed (schematic), pending |
-| iref_pin_asleep (project) | 0.2 to 0.8 V | see run | every corner | project row on the standby bench |
+| comparator_delay (project) | at most 1.4 ns | 1.05 ns | slow_cold | met (schematic) |
+| iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | met (schematic) |
+
+The residual is small because the schematic has no mismatch and both phases
+use each path equally often. Mismatch, including the comparator offset of about
+10.6 mV sigma seen over 100 seeds at typical, is for the error model's Monte
+Carlo, which is not built yet.
 
 The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
 (`make pulse`, schematic). It shows 64 packets up and 64 down, no packet after
-either terminal edge and the counter back at zero, with 187.5 pC delivered in
+either terminal edge and the counter back at zero, with 184.4 pC delivered in
 each phase.
 
 ## 3. Pins
