@@ -61,9 +61,11 @@ $(COSIM): $(SEQ_RTL)
 	test -f $@
 
 #------------------------------------------------------------------ tests
-# Every configuration is run whole; signoff's exit status decides.
+# Every configuration is run whole; signoff's exit status decides. The list of
+# open items is printed first, so that every run shows what is not met yet.
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):" && cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \

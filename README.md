@@ -132,7 +132,7 @@ Netlists and the cosimulation library are built by make into `build/`.
 ## 6. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in `signoff/pending`, which each sign-off run prints. The main open parts are
+in `signoff/pending`, which `make test` prints before the sign-off run. The main open parts are
 the error model with its Monte Carlo, the rest of the sequencer (aborts,
 testbench, reset test, OpenROAD flow), the drawn metering core, the planted
 faults and the datasheet.
