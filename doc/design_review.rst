@@ -116,8 +116,9 @@ A second reading of the plan and the specification raised the two cases below.
        correction (series resistance of about t_off / C in each unit path, so
        that the comparator leads by the delay) and a 4095-packet residual
        row are open.
-     - The loop bench at typical with VSTIM at 3.300 V and 98 mV lower
-       (rail 1 and 0.9574) gave 2.8546 and 2.8428 pC a packet. The 11.8 fC
+     - The loop bench on the schematic (``signoff sim`` at typical, rail 1
+       and 0.9574, VSTIM 3.300 V and 98 mV lower, with the first-cut
+       comparator) gave 2.8546 and 2.8428 pC a packet. The 11.8 fC
        difference gives about 48 pC over 4095 packets, growing with the
        square of the count, so 4 pC is passed near 1,200 packets. The model
        sweep and a long-pulse residual are pending.
@@ -136,7 +137,9 @@ A second reading of the plan and the specification raised the two cases below.
 3. Design failures met while building
 -------------------------------------
 
-Each note gives the failure, its cause and the fix.
+Each note gives the failure, its cause and the fix. The figures come from
+scratch runs of the block on its schematic at the corner named, and for the
+comparator from its own bench (``signoff sim`` of the comparator bench).
 
 .. list-table::
    :header-rows: 1

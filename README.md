@@ -66,8 +66,9 @@ extracted yet, and the error model does not exist yet.
 
 The residual is small because the schematic has no mismatch and both phases
 use each path equally often. Mismatch, including the comparator offset of about
-10.6 mV sigma seen over 100 seeds at typical, is for the error model's Monte
-Carlo, which is not built yet.
+10.6 mV sigma (100 mismatch seeds of the comparator alone at typical, scratch
+runs on the schematic outside sign-off), is for the error model's Monte Carlo,
+which is not built yet.
 
 The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
 (`make pulse`, schematic). It shows 64 packets up and 64 down, no packet after
