@@ -13,7 +13,7 @@ COSIM      := build/cosim/flecam_seq_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup schematics netlists cosim test pytest pulse clean
+.PHONY: all setup schematics netlists cosim test pytest pulse crossings clean
 
 all: netlists cosim
 
@@ -78,6 +78,21 @@ pytest:
 pulse: all
 	signoff sim signoff/flecam.toml pulse --corner typical --out build/pulse -j $(JOBS)
 	$(PYTHON) model/plot_pulse.py build/pulse doc/pulse_typical.png
+
+#------------------------------------------------------------------ recorded runs
+# Outside CI. Every run is kept in doc/crossings.txt as signoff printed it,
+# a bench that fails at a corner too.
+CROSSINGS  := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
+
+crossings: all
+	@mkdir -p build/crossings
+	@{ echo "Written by make crossings: signoff sim benches/crossings.toml on the schematic"; \
+	   for corner in $(CROSSINGS); do for bench in loop wake standby; do \
+	       echo; echo "== $$bench at $$corner"; \
+	       signoff sim benches/crossings.toml $$bench --corner $$corner \
+	           --out build/crossings/$$corner-$$bench -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
+	   done; done; } > doc/crossings.txt
+	@echo "wrote doc/crossings.txt"
 
 clean:
 	rm -rf build

@@ -2,7 +2,11 @@ FLECAM biphasic pulse
 *-------------------------------------------------------------------------------
 * pulse.sp    Whole pulse with the sequencer in the loop
 *-------------------------------------------------------------------------------
-.param rail  = 1
+.param rail        = 1
+.param r_electrode = 10k
+.param c_electrode = 100n
+.csparam electrode_ohm   = {r_electrode}
+.csparam electrode_farad = {c_electrode}
 
 *------------------------------------------------------------------ supplies
 * Ramped from zero with VDD first, so that every latch starts from a defined
@@ -37,10 +41,10 @@ xseq     clk rst_n start pkt pd short en run pol busy done error
 +        vdig 0   flecam_seq
 
 *------------------------------------------------------------------ electrode
-cpad1    e1  0   1p
-cpad2    e2  0   1p
-rel      e1  emid  10k
-cel      emid  e2  100n
+cpad1    e1    0     1p
+cpad2    e2    0     1p
+rel      e1    emid  {r_electrode}
+cel      emid  e2    {c_electrode}
 
 *------------------------------------------------------------------ macro
 xdut     e1 e2 vstim iref vref pd run en pol short pkt vdd vddh 0   flecam
@@ -49,17 +53,24 @@ xdut     e1 e2 vstim iref vref pd run en pol short pkt vdd vddh 0   flecam
 .include ../spice/flecam_seq.spice
 
 *------------------------------------------------------------------ analysis
+* The run ends after the short that follows the anodic phase: 64 packets a
+* phase at up to 12 ns (rail 1) or 40 ns (rail 0), plus wake and drains.
 .save v(vdd) v(vddh) v(vstim_source) v(vref) v(en) v(short) v(e1) v(e2) v(emid)
-+     v(xdut.xcore.c1) v(xdut.xcore.c2) i(vdd) i(vddh) i(vstim)
++     v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
++     i(vdd) i(vddh) i(vstim)
 +     v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 +     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-.tran 50p 7u uic
+.tran 50p {1.2u + 128 * (12n + 28n * (1 - rail))} uic
 
 .control
+echo "electrode_ohm = $&electrode_ohm"
+echo "electrode_farad = $&electrode_farad"
 run
-let c1 = v(xdut.xcore.c1)
-let c2 = v(xdut.xcore.c2)
-write waves.raw c1 c2 v(vdd) v(vddh) v(vstim_source) v(vref) v(en) v(short) v(e1) v(e2) v(emid)
+let c1   = v(xdut.xcore.c1)
+let c2   = v(xdut.xcore.c2)
+let grs1 = v(xdut.xcore.grs1)
+let grs2 = v(xdut.xcore.grs2)
+write waves.raw c1 c2 grs1 grs2 v(vdd) v(vddh) v(vstim_source) v(vref) v(en) v(short) v(e1) v(e2) v(emid)
 +     i(vdd) i(vddh) i(vstim) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 +     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 rusage time

@@ -19,11 +19,13 @@ riref    iref_supply  iref  10meg
 
 *------------------------------------------------------------------ inputs
 * RUN rises before the release, so that the toggle starts from path 1.
-* Unit-capacitor nodes held 10 mV either side of VREF through 1 kOhm.
-vin1     in1_source   0  0.31
+* Unit-capacitor nodes held 40 mV either side of VREF through 1 kOhm, more
+* than three sigma of comparator offset, so a mismatch draw cannot turn the
+* first decision round.
+vin1     in1_source   0  0.34
 rin1     in1_source   c1  1k
 cin1     c1           0  8p
-vin2     in2_source   0  0.29
+vin2     in2_source   0  0.26
 rin2     in2_source   c2  1k
 cin2     c2           0  8p
 vpd      pd_in        0  pwl(0 {vdd} 200n {vdd} 200.1n 0)

@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
+TRIP_SLACK = 0.02      # V of first-stage difference that re-arms a trip
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
-R_ELECTRODE = 10e3     # Ohm
-C_ELECTRODE = 100e-9   # F
+LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
 
 
 class MeasureError(Exception):
@@ -66,6 +66,27 @@ def read_raw(path):
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: data not finite or time not rising")
     return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def log_figures(path, names):
+    """Values that a deck printed as 'name = value' in its log, for the given names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no line for {', '.join(missing)}")
+    if any(found[name] <= 0 for name in names):
+        raise MeasureError(f"{path}: {names} must be positive")
+    return found
 
 
 def vector(waves, name):
@@ -141,30 +162,47 @@ def bus_value(waves, time, when, prefix, width, level):
 
 # ------------------------------------------------------------------ loop bench
 
-def loop_figures(waves, first_swap=3, last_swap=8):
+def trips(waves, time):
+    """(time, path) of every comparator trip, in time order. A trip is the
+    moment the comparator's first stage balances (trip1, trip2: d2 - d1 rising
+    through zero), so it carries the comparator's own offset and needs no
+    crossing of VREF by the sensed node."""
+    found = [(float(when), path) for path in (0, 1)
+             for when in crossings(time, vector(waves, f"trip{path + 1}"), 0.0, rising=True, rearm=TRIP_SLACK)]
+    return sorted(found)
+
+
+def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
     time = vector(waves, "time")
-    vref = vector(waves, "vref")
-    caps = [vector(waves, "c1"), vector(waves, "c2")]
+    vdd = float(np.median(vector(waves, "vdd")))
+    level = float(np.median(vector(waves, "vref")))
+    sensed = [vector(waves, "s1"), vector(waves, "s2")]
+    plates = [vector(waves, "c1"), vector(waves, "c2")]
     steer = [vector(waves, "gst1"), vector(waves, "gst2")]
     reset = [vector(waves, "grs1"), vector(waves, "grs2")]
-    current = (vector(waves, "e1") - vector(waves, "emid")) / R_ELECTRODE
-    level = float(np.median(vref))
+    current = (vector(waves, "e1") - vector(waves, "emid")) / r_electrode
 
-    # swaps in time order, each with the path that crossed
-    swaps = sorted([(float(when), path) for path in (0, 1)
-                    for when in crossings(time, caps[path], level, rising=True, rearm=VREF_SLACK)])
+    swaps = trips(waves, time)
     if len(swaps) < last_swap:
         raise MeasureError(f"{len(swaps)} swaps seen, {last_swap} needed")
+    if any(a[1] == b[1] for a, b in zip(swaps[first_swap - 1:last_swap], swaps[first_swap:last_swap])):
+        raise MeasureError("two trips of one comparator in a row")
 
-    delays, gaps, offs, margins = [], [], [], []
-    for when, old in swaps[first_swap - 1:last_swap]:
+    delays, from_vref, gaps, offs, margins = [], [], [], [], []
+    for index in range(first_swap - 1, last_swap):
+        (began, _), (when, old) = swaps[index - 1], swaps[index]
         new = 1 - old
-        before = value_at(time, caps[new], when - 1e-9)
-        rise = crossings(time, caps[new], before + 3e-3, rising=True)
+        before = value_at(time, plates[new], when - 1e-9)
+        rise = crossings(time, plates[new], before + 3e-3, rising=True)
         rise = rise[rise > when]
         if not len(rise):
             raise MeasureError(f"path {new + 1} never rises after the swap at {when:.4g} s")
         delays.append(rise[0] - when)
+
+        # the same delay from the sensed node's VREF crossing, where there is one
+        crossed = crossings(time, sensed[old], level, rising=True, rearm=VREF_SLACK)
+        crossed = crossed[(crossed > began) & (crossed < rise[0])]
+        from_vref.append(rise[0] - crossed[0] if len(crossed) else None)
 
         reference = abs(value_at(time, current, when - 1e-9))
         window = (time > when - 1e-9) & (time < rise[0] + 2e-9)
@@ -180,14 +218,41 @@ def loop_figures(waves, first_swap=3, last_swap=8):
         margins += [new_steer_on - new_reset_off, old_reset_on - old_off, new_steer_on - old_off]
 
     first, last = swaps[first_swap - 1][0], swaps[last_swap - 1][0]
-    charge = abs(integrate(time, current, first, last)) / (last_swap - first_swap)
-    return {
+    pulses = [stop - start for start, stop in high_windows(time, vector(waves, "pkt"), vdd / 2)
+              if first <= start <= last]
+    if not pulses:
+        raise MeasureError("no PKT pulse between the measured swaps")
+
+    figures = {
         "delay_ns": max(delays) * 1e9,
         "gap_ns": max(gaps) * 1e9,
         "t_off_ns": max(offs) * 1e9,
-        "charge_pc": charge * 1e12,
+        "charge_pc": packet_charge(time, current, first, last, last_swap - first_swap) * 1e12,
         "break_margin_ns": min(margins) * 1e9,
+        "pkt_width_ns": min(pulses) * 1e9,
     }
+    if None not in from_vref:
+        figures["delay_vref_ns"] = max(from_vref) * 1e9
+    return figures
+
+
+def packet_charge(time, current, first, last, packets):
+    return abs(integrate(time, current, first, last)) / packets
+
+
+def charge_slope(waves, lower, r_electrode, step, first_swap=3, last_swap=8):
+    """Change of packet charge per volt of stimulation rail, in fC/V, from two
+    runs whose rails differ by step."""
+    charges = []
+    for run in (waves, lower):
+        time = vector(run, "time")
+        swaps = trips(run, time)
+        if len(swaps) < last_swap:
+            raise MeasureError(f"{len(swaps)} swaps seen, {last_swap} needed")
+        current = (vector(run, "e1") - vector(run, "emid")) / r_electrode
+        first, last = swaps[first_swap - 1][0], swaps[last_swap - 1][0]
+        charges.append(packet_charge(time, current, first, last, last_swap - first_swap))
+    return (charges[0] - charges[1]) / step * 1e15
 
 
 def _after(times, when, what):
@@ -199,7 +264,20 @@ def _after(times, when, what):
 
 # ------------------------------------------------------------------ pulse bench
 
-def pulse_figures(waves, packets=64):
+def plate_resets(waves, time, level):
+    """Times at which a plate holding a packet is reset: its RS gate rises
+    while the plate is above half of VREF. Every packet ends so, whatever the
+    comparator offset, and the reset of an empty plate under RUN low does not."""
+    found = []
+    for path in (1, 2):
+        plate = vector(waves, f"c{path}")
+        for when in crossings(time, vector(waves, f"grs{path}"), SWITCH_ON, rising=True):
+            if value_at(time, plate, when) > 0.5 * level:
+                found.append(float(when))
+    return np.sort(np.array(found))
+
+
+def pulse_figures(waves, r_electrode, c_electrode, packets=64):
     time = vector(waves, "time")
     vdd = float(np.median(vector(waves, "vdd")))
     level = float(np.median(vector(waves, "vref")))
@@ -213,12 +291,11 @@ def pulse_figures(waves, packets=64):
         raise MeasureError("no short after the anodic phase")
     end = after_anodic[0]
 
-    # packets in the waveform
-    edges = np.sort(np.concatenate([crossings(time, vector(waves, name), level, rising=True, rearm=VREF_SLACK)
-                                    for name in ("c1", "c2")]))
-    cathodic = count_in(edges, [(cathodic_start, cathodic_stop)])
-    anodic = count_in(edges, [(anodic_start, anodic_stop)])
-    late = count_in(edges, [(cathodic_stop, anodic_start), (anodic_stop, end)])
+    # packets in the waveform; the last one's reset may follow EN by a loop delay
+    resets = plate_resets(waves, time, level)
+    cathodic = count_in(resets, [(cathodic_start, cathodic_stop + LOOP_LIMIT)])
+    anodic = count_in(resets, [(anodic_start, anodic_stop + LOOP_LIMIT)])
+    late = count_in(resets, [(cathodic_stop + LOOP_LIMIT, anodic_start), (anodic_stop + LOOP_LIMIT, end)])
 
     # counter read after each phase
     after_cathodic = bus_value(waves, time, anodic_start - 10e-9, "count", 12, vdd / 2)
@@ -228,9 +305,9 @@ def pulse_figures(waves, packets=64):
 
     # electrode charge
     e1, e2, emid = vector(waves, "e1"), vector(waves, "e2"), vector(waves, "emid")
-    current = (e1 - emid) / R_ELECTRODE
+    current = (e1 - emid) / r_electrode
     held = emid - e2
-    residual = C_ELECTRODE * (value_at(time, held, end) - value_at(time, held, cathodic_start))
+    residual = c_electrode * (value_at(time, held, end) - value_at(time, held, cathodic_start))
     delivered_cathodic = integrate(time, current, cathodic_start, anodic_start)
     delivered_anodic = integrate(time, current, anodic_start, end)
 
@@ -280,18 +357,40 @@ def wake_figures(waves):
 
 
 # ------------------------------------------------------------------ command line
+# The decks print their electrode and rail step as 'name = value' in run.log,
+# so a bench with another electrode is measured with its own values.
+ELECTRODE = ("electrode_ohm", "electrode_farad")
 
-BENCHES = {"loop": loop_figures, "pulse": pulse_figures, "wake": wake_figures}
+
+def loop_command(folder):
+    deck = log_figures(folder / "run.log", ELECTRODE + ("stim_step_v",))
+    waves = read_raw(folder / "waves.raw")
+    figures = loop_figures(waves, deck["electrode_ohm"])
+    figures["charge_slope_fc_per_v"] = charge_slope(waves, read_raw(folder / "waves_low.raw"),
+                                                    deck["electrode_ohm"], deck["stim_step_v"])
+    return figures
+
+
+def pulse_command(folder):
+    deck = log_figures(folder / "run.log", ELECTRODE)
+    return pulse_figures(read_raw(folder / "waves.raw"), deck["electrode_ohm"], deck["electrode_farad"])
+
+
+def wake_command(folder):
+    return wake_figures(read_raw(folder / "waves.raw"))
+
+
+BENCHES = {"loop": loop_command, "pulse": pulse_command, "wake": wake_command}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of one FLECAM bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/waves.raw)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-    raw = arguments.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.raw")
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[arguments.bench](read_raw(raw))
+        figures = BENCHES[arguments.bench](folder)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -16,15 +16,16 @@ import measure  # noqa: E402
 
 
 def main(folder, output):
-    raws = sorted(Path(folder).rglob("waves.raw"))
+    raws = sorted(Path(folder).rglob("pulse/*/waves.raw"))
     rail = [path for path in raws if path.parent.name.endswith("rail_1")] or raws
     if not rail:
         print(f"plot_pulse: no waves.raw below {folder}", file=sys.stderr)
         return 1
     waves = measure.read_raw(rail[0])
+    deck = measure.log_figures(rail[0].parent / "run.log", measure.ELECTRODE)
     time = measure.vector(waves, "time") * 1e6
     vdd = float(np.median(measure.vector(waves, "vdd")))
-    current = (measure.vector(waves, "e1") - measure.vector(waves, "emid")) / measure.R_ELECTRODE
+    current = (measure.vector(waves, "e1") - measure.vector(waves, "emid")) / deck["electrode_ohm"]
     count = sum((measure.vector(waves, f"count{bit}") > vdd / 2).astype(int) << bit for bit in range(12))
 
     # The count bus is read through buffers whose skew shows as short spikes

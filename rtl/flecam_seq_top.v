@@ -20,7 +20,7 @@ module flecam_seq_top (
         .start             (din[2]),
         .pkt               (din[3]),
         .packets           (12'd64),
-        .wake_cycles       (8'd20),
+        .wake_cycles       (8'd4),
         .interphase_cycles (8'd2),
         .drain_cycles      (8'd2),
         .short_cycles      (8'd4),

@@ -116,75 +116,150 @@ def test_missing_vector_fails():
         measure.vector({"time": np.zeros(2)}, "c1")
 
 
+# ------------------------------------------------------------------ deck values
+
+def test_log_figures_read_the_deck_values(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: x\nelectrode_ohm = 4700\nnoise = here\nelectrode_farad = 4.7e-08\n")
+    found = measure.log_figures(tmp_path / "run.log", measure.ELECTRODE)
+    assert found == {"electrode_ohm": 4700.0, "electrode_farad": 4.7e-08}
+
+
+def test_log_figures_missing_or_garbled_fail(tmp_path):
+    (tmp_path / "run.log").write_text("electrode_ohm = 4700\n")
+    with pytest.raises(measure.MeasureError):
+        measure.log_figures(tmp_path / "run.log", measure.ELECTRODE)
+    (tmp_path / "run.log").write_text("electrode_ohm = 4k7\nelectrode_farad = 1e-7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.log_figures(tmp_path / "run.log", measure.ELECTRODE)
+    with pytest.raises(measure.MeasureError):
+        measure.log_figures(tmp_path / "none.log", measure.ELECTRODE)
+
+
 # ------------------------------------------------------------------ loop bench
 
-def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None):
-    """Ten swaps 10 ns apart. Swap k crosses on path k % 2, the other path
-    rises 3 mV after delays[k]; the gates move at fixed offsets, except that
-    at swap late_off the old ST opens 0.4 ns later."""
-    time = np.arange(0, 130 * NS, 0.01 * NS)
-    caps = [np.zeros_like(time), np.zeros_like(time)]
+R_NOMINAL = 10e3
+
+
+def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0.0), slope=0.06,
+               current_level=1e-4, r_electrode=R_NOMINAL, pkt_width=2.5 * NS):
+    """Ten swaps 20 ns apart. Swap k is a trip of comparator k % 2, whose
+    sensed node passes VREF + offsets[k % 2] at that moment with the given
+    slope (V/ns); the other plate rises 3 mV after delays[k]. The gates move
+    at fixed offsets, except that at swap late_off the old ST opens 0.4 ns
+    later."""
+    time = np.arange(0, 230 * NS, 0.01 * NS)
+    sensed = [np.zeros_like(time), np.zeros_like(time)]
+    plates = [np.zeros_like(time), np.zeros_like(time)]
+    trips = [np.full_like(time, -0.5), np.full_like(time, -0.5)]
     gates = {name: np.zeros_like(time) for name in ("gst1", "gst2", "grs1", "grs2")}
-    current = np.full_like(time, 1e-4)
+    current = np.full_like(time, current_level)
+    pkt = np.zeros_like(time)
     gates["gst1"][:] = 3.3
     gates["grs2"][:] = 3.3
     for k, delay in enumerate(delays):
-        swap = (20 + 10 * k) * NS
+        swap = (20 + 20 * k) * NS
         old, new = k % 2, 1 - k % 2
-        # old path ramps up to the crossing, new path starts after the delay
-        ramp = (time > swap - 5 * NS) & (time <= swap + 1 * NS)
-        caps[old][ramp] = 0.3 + 0.06 * (time[ramp] - swap) / NS
+        threshold = 0.3 + offsets[old]
+        # old path ramps through its trip level, new plate starts after the delay
+        ramp = (time > swap - 9 * NS) & (time <= swap + 1 * NS)
+        sensed[old][ramp] = np.maximum(threshold + slope * (time[ramp] - swap) / NS, 0.0)
+        plates[old][ramp] = sensed[old][ramp] - 0.01
+        trips[old][ramp] = 2.0 * (sensed[old][ramp] - threshold)
         rising = (time > swap + delay) & (time < swap + 6 * NS)
-        caps[new][rising] = np.maximum(caps[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
+        plates[new][rising] = np.maximum(plates[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
         off = 1.9 if late_off == k else 1.5
         for name, on, at in ((f"gst{old + 1}", False, off), (f"grs{new + 1}", False, 1.2),
                              (f"gst{new + 1}", True, 2.0), (f"grs{old + 1}", True, 2.2)):
             gates[name][time >= swap + at * NS] = 3.3 if on else 0.0
+        width = pkt_width + (0.0 if k % 2 else 0.4 * NS)
+        pkt[(time >= swap + 0.8 * NS) & (time < swap + 0.8 * NS + width)] = 1.2
         if dip_at == k:
-            current[(time > swap + 0.5 * NS) & (time < swap + 0.5 * NS + dip)] = 0.4e-4
-    return {"time": time, "vref": np.full_like(time, 0.3), "c1": caps[0], "c2": caps[1],
-            "e1": current * measure.R_ELECTRODE, "emid": np.zeros_like(time), **gates}
+            current[(time > swap + 0.5 * NS) & (time < swap + 0.5 * NS + dip)] = 0.4 * current_level
+    return {"time": time, "vdd": np.full_like(time, 1.2), "vref": np.full_like(time, 0.3),
+            "s1": sensed[0], "s2": sensed[1], "c1": plates[0], "c2": plates[1],
+            "trip1": trips[0], "trip2": trips[1], "pkt": pkt,
+            "e1": current * r_electrode, "emid": np.zeros_like(time), **gates}
 
 
 def test_loop_known_answer():
-    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=4))
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=4), R_NOMINAL)
     assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["delay_vref_ns"] == pytest.approx(2.0, abs=0.02)
     assert figures["gap_ns"] == pytest.approx(0.3, abs=0.02)
     assert figures["t_off_ns"] == pytest.approx(1.5, abs=0.02)
     assert figures["break_margin_ns"] == pytest.approx(0.5, abs=0.02)
-    assert figures["charge_pc"] == pytest.approx(1e-4 * 10 * NS * 1e12, rel=0.01)
+    assert figures["charge_pc"] == pytest.approx(1e-4 * 20 * NS * 1e12, rel=0.01)
+    assert figures["pkt_width_ns"] == pytest.approx(2.5, abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.044, -0.030])
+def test_loop_delay_starts_at_the_comparator_trip_whatever_the_offset(offset):
+    waves = loop_waves([2.0 * NS] * 10, offsets=(offset, 0.0), slope=0.0068)
+    figures = measure.loop_figures(waves, R_NOMINAL)
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["t_off_ns"] == pytest.approx(1.5, abs=0.02)
+    if offset > 0:
+        # the sensed node passed VREF 6.5 ns before comparator 1 tripped
+        assert figures["delay_vref_ns"] == pytest.approx(2.0 + offset / 0.0068, abs=0.05)
+    else:
+        assert "delay_vref_ns" not in figures
+
+
+def test_loop_charge_follows_the_electrode_resistance():
+    waves = loop_waves([2.0 * NS] * 10, r_electrode=4.7e3)
+    assert measure.loop_figures(waves, 4.7e3)["charge_pc"] == pytest.approx(2.0, rel=0.01)
+    assert measure.loop_figures(waves, R_NOMINAL)["charge_pc"] == pytest.approx(0.94, rel=0.01)
 
 
 @pytest.mark.parametrize("slow", [2, 7])
 def test_loop_takes_the_worst_delay_in_either_order(slow):
     delays = [2.0 * NS] * 10
     delays[slow] = 2.7 * NS
-    assert measure.loop_figures(loop_waves(delays))["delay_ns"] == pytest.approx(2.7, abs=0.02)
+    assert measure.loop_figures(loop_waves(delays), R_NOMINAL)["delay_ns"] == pytest.approx(2.7, abs=0.02)
 
 
 @pytest.mark.parametrize("swap", [2, 7])
 def test_loop_takes_the_longest_gap_in_either_order(swap):
-    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=swap, dip=0.45 * NS))
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=swap, dip=0.45 * NS), R_NOMINAL)
     assert figures["gap_ns"] == pytest.approx(0.45, abs=0.02)
 
 
 @pytest.mark.parametrize("swap", [2, 7])
 def test_loop_takes_the_latest_opening_and_smallest_margin_in_either_order(swap):
-    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, late_off=swap))
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, late_off=swap), R_NOMINAL)
     assert figures["t_off_ns"] == pytest.approx(1.9, abs=0.02)
     assert figures["break_margin_ns"] == pytest.approx(0.1, abs=0.02)
 
 
+def test_loop_takes_the_narrowest_pkt_pulse():
+    figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, pkt_width=1.8 * NS), R_NOMINAL)
+    assert figures["pkt_width_ns"] == pytest.approx(1.8, abs=0.02)
+
+
 def test_loop_without_enough_swaps_fails():
     waves = loop_waves([2.0 * NS] * 10)
-    waves["c2"][:] = 0.0
+    waves["trip2"][:] = -0.5
     with pytest.raises(measure.MeasureError):
-        measure.loop_figures(waves)
+        measure.loop_figures(waves, R_NOMINAL)
+
+
+def test_charge_slope_known_answer_and_sign():
+    high = loop_waves([2.0 * NS] * 10, current_level=1.02e-4)
+    low = loop_waves([2.0 * NS] * 10, current_level=1.0e-4)
+    # 0.04 pC more per packet for 0.1 V more rail: 400 fC/V
+    assert measure.charge_slope(high, low, R_NOMINAL, 0.1) == pytest.approx(400.0, rel=0.01)
+    assert measure.charge_slope(low, high, R_NOMINAL, 0.1) == pytest.approx(-400.0, rel=0.01)
+    assert measure.charge_slope(high, low, R_NOMINAL, 0.2) == pytest.approx(200.0, rel=0.01)
 
 
 # ------------------------------------------------------------------ pulse bench
 
-def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-0.19e-3):
+def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-0.19e-3, offsets=(0.0, 0.0),
+                r_electrode=R_NOMINAL, c_electrode=100e-9):
+    """Two phases of packets 10 ns apart. Each packet's plate charges to
+    VREF + offset of its path, then its RS gate rises 2 ns after the trip. At
+    the end of each phase the other plate, barely charged, is reset by RUN
+    low, which is not a packet."""
     time = np.arange(0, 2000 * NS, 0.1 * NS)
     windows = [(100 * NS, 740 * NS), (1000 * NS, 1640 * NS)]
     enable = np.zeros_like(time)
@@ -192,14 +267,21 @@ def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-
         enable[(time >= start) & (time < stop)] = 1.2
     short = np.where((time < 50 * NS) | (time >= 1700 * NS), 1.2, 0.0)
 
-    caps = [np.zeros_like(time), np.zeros_like(time)]
+    plates = [np.zeros_like(time), np.zeros_like(time)]
+    resets = [np.zeros_like(time), np.zeros_like(time)]
     count = np.zeros_like(time, dtype=int)
     edges = [windows[0][0] + (5 + 10 * k) * NS for k in range(cathodic)]
     edges += [windows[0][1] + (20 + 20 * k) * NS for k in range(late)]
     anodic_edges = [windows[1][0] + (5 + 10 * k) * NS for k in range(anodic)]
     for index, edge in enumerate(edges + anodic_edges):
-        bump = (time > edge - 4 * NS) & (time < edge + 1 * NS)
-        caps[index % 2][bump] = 0.3 + 0.05 * (time[bump] - edge) / NS
+        path = index % 2
+        charge = (time > edge - 4 * NS) & (time < edge + 2.5 * NS)
+        plates[path][charge] = 0.3 + offsets[path] + 0.05 * np.minimum(time[charge] - edge, 0) / NS
+        resets[path][(time > edge + 2 * NS) & (time < edge + 3 * NS)] = 3.3
+    for stop in (windows[0][1], windows[1][1]):
+        empty = (time > stop - 1 * NS) & (time < stop + 2.5 * NS)
+        plates[1][empty] = np.maximum(plates[1][empty], 0.05)
+        resets[1][(time > stop + 2 * NS) & (time < stop + 3 * NS)] = 3.3
     for edge in edges[:cathodic]:
         count[time > edge + 1 * NS] += 1
     count[time > windows[0][1]] += counter_slip
@@ -210,19 +292,24 @@ def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-
     current = np.zeros_like(time)
     current[(time >= windows[0][0]) & (time < windows[0][1])] = 0.2e-3
     current[(time >= windows[1][0]) & (time < windows[1][1])] = anodic_current
-    held = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))) / measure.C_ELECTRODE
-    e1 = held + current * measure.R_ELECTRODE
+    held = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))) / c_electrode
+    e1 = held + current * r_electrode
     stimulus = 3.3
     return {"time": time, "vdd": np.full_like(time, 1.2), "vref": np.full_like(time, 0.3),
-            "en": enable, "short": short, "c1": caps[0], "c2": caps[1], **bits,
+            "en": enable, "short": short, "c1": plates[0], "c2": plates[1],
+            "grs1": resets[0], "grs2": resets[1], **bits,
             "e1": e1, "e2": np.zeros_like(time), "emid": held,
             "vddh": np.full_like(time, 3.3), "vstim_source": np.full_like(time, stimulus),
             "i(vdd)": -1e-3 * (enable > 0), "i(vddh)": np.zeros_like(time),
             "i(vstim)": -(e1 * current) / stimulus}
 
 
+def pulse(waves, r_electrode=R_NOMINAL, c_electrode=100e-9):
+    return measure.pulse_figures(waves, r_electrode, c_electrode)
+
+
 def test_pulse_known_answer():
-    figures = measure.pulse_figures(pulse_waves())
+    figures = pulse(pulse_waves())
     assert figures["packets_cathodic"] == 64 and figures["packets_anodic"] == 64
     assert figures["count_error"] == 0
     assert figures["complete"] == 1
@@ -233,32 +320,49 @@ def test_pulse_known_answer():
     assert figures["power_mw"] == pytest.approx(1.2, rel=0.002)
 
 
+@pytest.mark.parametrize("offsets", [(0.044, -0.030), (-0.030, 0.044)])
+def test_pulse_counts_packets_whatever_the_offset(offsets):
+    figures = pulse(pulse_waves(offsets=offsets))
+    assert figures["packets_cathodic"] == 64 and figures["packets_anodic"] == 64
+    assert figures["count_error"] == 0
+
+
+def test_pulse_uses_the_deck_electrode():
+    waves = pulse_waves(r_electrode=4.7e3, c_electrode=47e-9)
+    figures = pulse(waves, 4.7e3, 47e-9)
+    assert figures["delivered_cathodic_pc"] == pytest.approx(128.0, rel=0.002)
+    assert figures["residual_pc"] == pytest.approx(6.4, abs=0.05)
+    nominal = pulse(waves)
+    assert nominal["delivered_cathodic_pc"] == pytest.approx(128.0 * 0.47, rel=0.002)
+    assert nominal["residual_pc"] == pytest.approx(6.4 / 0.47, rel=0.01)
+
+
 def test_pulse_residual_sign_follows_the_imbalance():
-    assert measure.pulse_figures(pulse_waves(anodic_current=-0.21e-3))["residual_pc"] == pytest.approx(-6.4, abs=0.05)
+    assert pulse(pulse_waves(anodic_current=-0.21e-3))["residual_pc"] == pytest.approx(-6.4, abs=0.05)
 
 
 def test_pulse_counter_slip_is_an_error():
-    figures = measure.pulse_figures(pulse_waves(counter_slip=1))
+    figures = pulse(pulse_waves(counter_slip=1))
     assert figures["count_error"] == 1
     assert figures["complete"] == 0
 
 
 def test_pulse_short_phase_is_incomplete():
-    figures = measure.pulse_figures(pulse_waves(anodic=63))
+    figures = pulse(pulse_waves(anodic=63))
     assert figures["packets_anodic"] == 63
     assert figures["complete"] == 0
     assert figures["count_error"] == 0
 
 
 def test_pulse_counts_packets_after_the_terminal_edge():
-    assert measure.pulse_figures(pulse_waves(late=2))["packets_after_terminal"] == 2
+    assert pulse(pulse_waves(late=2))["packets_after_terminal"] == 2
 
 
 def test_pulse_without_a_second_phase_fails():
     waves = pulse_waves()
     waves["en"][waves["time"] > 900 * NS] = 0.0
     with pytest.raises(measure.MeasureError):
-        measure.pulse_figures(waves)
+        pulse(waves)
 
 
 # ------------------------------------------------------------------ wake bench
@@ -299,14 +403,33 @@ def test_wake_without_decision_fails():
 
 def test_command_prints_figures(tmp_path):
     write_raw(tmp_path / "waves.raw", wake_waves())
-    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--raw", str(tmp_path / "waves.raw")],
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--folder", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "wake_ns = 150" in done.stdout
 
 
+def test_command_reads_the_electrode_from_the_log(tmp_path):
+    write_raw(tmp_path / "waves.raw", pulse_waves(r_electrode=4.7e3, c_electrode=47e-9))
+    (tmp_path / "run.log").write_text("electrode_ohm = 4700\nelectrode_farad = 4.7e-08\n")
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "pulse", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["delivered_cathodic_pc"]) == pytest.approx(128.0, rel=0.002)
+
+
+def test_command_fails_without_electrode_values(tmp_path):
+    write_raw(tmp_path / "waves.raw", pulse_waves())
+    (tmp_path / "run.log").write_text("no values here\n")
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "pulse", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+
+
 def test_command_fails_without_raw(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--raw", str(tmp_path / "none.raw")],
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "wake", "--folder", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""

@@ -38,12 +38,12 @@ C {lab_pin.sym} 760 0 0 0 {name=l21 lab=pdb}
 C {lab_pin.sym} 800 -30 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l23 lab=vdd}
 T {stops the mirror in sleep} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l24 lab=cs}
 C {lab_pin.sym} 1020 0 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 1060 -30 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l27 lab=vdd}
-T {8 x MB: 80 uA tail} 1070 -70 0 0 0.2 0.2 {}
+T {10 x MB: 100 uA tail} 1070 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l28 lab=d1}
 C {lab_pin.sym} 1280 0 0 0 {name=l29 lab=inp}
@@ -56,25 +56,25 @@ C {lab_pin.sym} -20 200 0 0 {name=l33 lab=inm}
 C {lab_pin.sym} 20 170 0 1 {name=l34 lab=cs}
 C {lab_pin.sym} 20 200 0 1 {name=l35 lab=cs}
 T {10/0.5 in two fingers: pair alone 1.4 mV sigma} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l36 lab=d1}
 C {lab_pin.sym} 240 200 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 280 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 280 200 0 1 {name=l39 lab=vss}
-T {diode load} 290 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/0.5 diode load: four times the area for offset} 290 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l40 lab=d2}
 C {lab_pin.sym} 500 200 0 0 {name=l41 lab=d2}
 C {lab_pin.sym} 540 230 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l43 lab=vss}
-T {diode load} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/0.5 diode load: four times the area for offset} 550 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l44 lab=d1}
 C {lab_pin.sym} 760 200 0 0 {name=l45 lab=d2}
 C {lab_pin.sym} 800 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l47 lab=vss}
 T {half of M3: gain 2, no hysteresis} 810 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M6 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l48 lab=d2}
 C {lab_pin.sym} 1020 200 0 0 {name=l49 lab=d1}
 C {lab_pin.sym} 1060 230 0 1 {name=l50 lab=vss}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l56 lab=d2}
 C {lab_pin.sym} -20 400 0 0 {name=l57 lab=pd}
 C {lab_pin.sym} 20 430 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l59 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M7 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M7 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l60 lab=e}
 C {lab_pin.sym} 240 400 0 0 {name=l61 lab=d2}
 C {lab_pin.sym} 280 430 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 280 400 0 1 {name=l63 lab=vss}
 T {1.2 x M4: idle while inp is below inm} 290 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M8 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M8 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l64 lab=o2}
 C {lab_pin.sym} 500 400 0 0 {name=l65 lab=d1}
 C {lab_pin.sym} 540 430 0 1 {name=l66 lab=vss}
@@ -123,7 +123,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l81 lab=o2}
 C {lab_pin.sym} 20 570 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vdd}
 T {half of M10: replica stage, trips at o2 = e} 30 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M12 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l84 lab=f}
 C {lab_pin.sym} 240 600 0 0 {name=l85 lab=d2}
 C {lab_pin.sym} 280 630 0 1 {name=l86 lab=vss}

@@ -62,22 +62,22 @@ CELLS["comparator"] = Cell(
         ln   MND   pdb     pd      vss     vss     w=0.3u     l=0.13u
         lp   MB    ibias   ibias   vdd     vdd     w=2u       l=0.5u     ; 2/0.5: takes the 10 uA reference
         lp   MBU   ibias   pdb     vdd     vdd     w=0.5u     l=0.13u    ; stops the mirror in sleep
-        lp   MT    cs      ibias   vdd     vdd     w=16u      l=0.5u     ng=8 ; 8 x MB: 80 uA tail
+        lp   MT    cs      ibias   vdd     vdd     w=20u      l=0.5u     ng=10 ; 10 x MB: 100 uA tail
         lp   M1    d1      inp     cs      cs      w=10u      l=0.5u     ng=2 ; 10/0.5 in two fingers: pair alone 1.4 mV sigma
         lp   M2    d2      inm     cs      cs      w=10u      l=0.5u     ng=2 ; 10/0.5 in two fingers: pair alone 1.4 mV sigma
-        ln   M3    d1      d1      vss     vss     w=1u       l=0.25u    ; diode load
-        ln   M4    d2      d2      vss     vss     w=1u       l=0.25u    ; diode load
-        ln   M5    d1      d2      vss     vss     w=0.5u     l=0.25u    ; half of M3: gain 2, no hysteresis
-        ln   M6    d2      d1      vss     vss     w=0.5u     l=0.25u    ; half of M4: gain 2, no hysteresis
+        ln   M3    d1      d1      vss     vss     w=2u       l=0.5u     ; 2/0.5 diode load: four times the area for offset
+        ln   M4    d2      d2      vss     vss     w=2u       l=0.5u     ; 2/0.5 diode load: four times the area for offset
+        ln   M5    d1      d2      vss     vss     w=1u       l=0.5u     ; half of M3: gain 2, no hysteresis
+        ln   M6    d2      d1      vss     vss     w=1u       l=0.5u     ; half of M4: gain 2, no hysteresis
         ln   MZ1   d1      pd      vss     vss     w=0.3u     l=0.13u
         ln   MZ2   d2      pd      vss     vss     w=0.3u     l=0.13u
-        ln   M7    e       d2      vss     vss     w=1.2u     l=0.25u    ; 1.2 x M4: idle while inp is below inm
-        ln   M8    o2      d1      vss     vss     w=1.2u     l=0.25u    ; 1.2 x M3
+        ln   M7    e       d2      vss     vss     w=2.4u     l=0.5u     ; 1.2 x M4: idle while inp is below inm
+        ln   M8    o2      d1      vss     vss     w=2.4u     l=0.5u     ; 1.2 x M3
         lp   M9    e       e       vdd     vdd     w=1.5u     l=0.13u
         lp   M10   o2      e       vdd     vdd     w=1.5u     l=0.13u
         ln   MZO   o2      pd      vss     vss     w=0.3u     l=0.13u
         lp   M11   f       o2      vdd     vdd     w=0.75u    l=0.13u    ; half of M10: replica stage, trips at o2 = e
-        ln   M12   f       d2      vss     vss     w=0.6u     l=0.25u    ; half of M7
+        ln   M12   f       d2      vss     vss     w=1.2u     l=0.5u     ; half of M7
         lp   MPO   out     f       vdd     vdd     w=1.5u     l=0.13u    ; 1.5/0.13: sharp rise into the toggle input and wire
         ln   MNO   out     f       vss     vss     w=0.4u     l=0.13u    ; 0.4/0.13: release edge only, light load on f
     """)
