@@ -13,7 +13,7 @@ COSIM      := build/cosim/flecam_seq_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup schematics netlists cosim test pytest pulse crossings clean
+.PHONY: all setup schematics netlists cosim test pytest pulse crossings long-pulse clean
 
 all: netlists cosim
 
@@ -86,13 +86,21 @@ CROSSINGS  := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passi
 
 crossings: all
 	@mkdir -p build/crossings
-	@{ echo "Written by make crossings: signoff sim benches/crossings.toml on the schematic"; \
+	@{ echo "Written by make crossings: signoff sim benches/records.toml on the schematic"; \
 	   for corner in $(CROSSINGS); do for bench in loop wake standby; do \
 	       echo; echo "== $$bench at $$corner"; \
-	       signoff sim benches/crossings.toml $$bench --corner $$corner \
+	       signoff sim benches/records.toml $$bench --corner $$corner \
 	           --out build/crossings/$$corner-$$bench -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
 	   done; done; } > doc/crossings.txt
 	@echo "wrote doc/crossings.txt"
+
+# 64 packets from a precharged electrode stand in for a 4095-packet pulse.
+long-pulse: all
+	@mkdir -p build
+	@{ echo "Written by make long-pulse: signoff sim benches/records.toml on the schematic"; \
+	   signoff sim benches/records.toml pulse_precharged --corner typical --at rail=1 \
+	       --out build/long-pulse -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; } > doc/long_pulse.txt
+	@echo "wrote doc/long_pulse.txt"
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 +     v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 +     v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
 +     v(xdut.xcore.gst1) v(xdut.xcore.gst2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
-.tran 20p {100n + 12 * (15n + 25n * (1 - rail))} uic
+.tran 100p {100n + 10 * (15n + 25n * (1 - rail))} uic
 
 *------------------------------------------------------------------ runs
 * trip1 and trip2 are the first-stage differences of the comparators, which
