@@ -6,23 +6,32 @@ S {}
 E {}
 T {------------------------------------------------------------
 switch_reset.sch    hv transmission gate for RS1 and RS2
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
-C {iopin.sym} -360 -160 0 0 {name=p1 lab=a}
-C {iopin.sym} -360 -120 0 0 {name=p2 lab=b}
-C {ipin.sym} -360 -80 0 0 {name=p3 lab=gn}
-C {ipin.sym} -360 -40 0 0 {name=p4 lab=gp}
-C {iopin.sym} -360 0 0 0 {name=p5 lab=vddh}
-C {iopin.sym} -360 40 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=gn}
-C {lab_pin.sym} 20 30 0 1 {name=l9 lab=b}
-C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {16/0.45: 8 pF from 0.6 V to 0.5 mV in 5 ns at ff} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 30 0 1 {name=l11 lab=a}
-C {lab_pin.sym} 240 0 0 0 {name=l12 lab=gp}
-C {lab_pin.sym} 280 -30 0 1 {name=l13 lab=b}
-C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vddh}
-T {1/0.4: token PMOS} 290 -70 0 0 0.2 0.2 {}
+------------------------------------------------------------} -260 -340 0 0 0.3 0.3 {}
+T {1/0.4: token PMOS} 40 -200 0 0 0.2 0.2 {}
+T {16/0.45: 8 pF from 0.6 V to 0.5 mV in 5 ns at ff} 40 180 0 0 0.2 0.2 {}
+C {iopin.sym} -240 0 0 1 {name=p1 lab=a}
+C {iopin.sym} 240 0 0 0 {name=p2 lab=b}
+C {ipin.sym} -240 170 0 0 {name=p3 lab=gn}
+C {ipin.sym} -240 -170 0 0 {name=p4 lab=gp}
+C {iopin.sym} -240 -260 0 1 {name=p5 lab=vddh}
+C {iopin.sym} -240 260 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -130 1 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 130 3 0 {name=MN1 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -20 0 0 {name=l1 lab=vddh}
+C {lab_pin.sym} 0 20 0 0 {name=l2 lab=vss}
+N -240 0 -80 0 {lab=a}
+N -80 0 -80 -110 {lab=a}
+N -80 -110 -30 -110 {lab=a}
+N -80 0 -80 110 {lab=a}
+N -80 110 -30 110 {lab=a}
+N 30 -110 80 -110 {lab=b}
+N 80 -110 80 0 {lab=b}
+N 30 110 80 110 {lab=b}
+N 80 110 80 0 {lab=b}
+N 80 0 240 0 {lab=b}
+N 0 -150 0 -170 {lab=gp}
+N -240 -170 0 -170 {lab=gp}
+N 0 150 0 170 {lab=gn}
+N -240 170 0 170 {lab=gn}
+N 0 -110 0 -20 {lab=vddh}
+N 0 110 0 20 {lab=vss}
