@@ -6,43 +6,71 @@ S {}
 E {}
 T {------------------------------------------------------------
 driver.sch    Tapered gate driver for hv switches
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
-C {ipin.sym} -360 -160 0 0 {name=p1 lab=in}
-C {opin.sym} -360 -120 0 0 {name=p2 lab=out}
-C {opin.sym} -360 -80 0 0 {name=p3 lab=outb}
-C {iopin.sym} -360 -40 0 0 {name=p4 lab=vddh}
-C {iopin.sym} -360 0 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l6 lab=mid}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=in}
-C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vddh}
-C {lab_pin.sym} 20 0 0 1 {name=l9 lab=vddh}
-T {3/0.4 over 1.2/0.45: first stage} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MN1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l10 lab=mid}
-C {lab_pin.sym} 240 0 0 0 {name=l11 lab=in}
-C {lab_pin.sym} 280 30 0 1 {name=l12 lab=vss}
-C {lab_pin.sym} 280 0 0 1 {name=l13 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MP2 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l14 lab=out}
-C {lab_pin.sym} 500 0 0 0 {name=l15 lab=mid}
-C {lab_pin.sym} 540 -30 0 1 {name=l16 lab=vddh}
-C {lab_pin.sym} 540 0 0 1 {name=l17 lab=vddh}
-T {10/0.4 over 4/0.45: NMOS gate, taper 3.3} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MN2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l18 lab=out}
-C {lab_pin.sym} 760 0 0 0 {name=l19 lab=mid}
-C {lab_pin.sym} 800 30 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} 800 0 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MP3 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l22 lab=outb}
-C {lab_pin.sym} 1020 0 0 0 {name=l23 lab=out}
-C {lab_pin.sym} 1060 -30 0 1 {name=l24 lab=vddh}
-C {lab_pin.sym} 1060 0 0 1 {name=l25 lab=vddh}
-T {3/0.4 over 1.2/0.45: small PMOS gate} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l26 lab=outb}
-C {lab_pin.sym} 1280 0 0 0 {name=l27 lab=out}
-C {lab_pin.sym} 1320 30 0 1 {name=l28 lab=vss}
-C {lab_pin.sym} 1320 0 0 1 {name=l29 lab=vss}
+------------------------------------------------------------} -200 -400 0 0 0.3 0.3 {}
+T {3/0.4 over 1.2/0.45:
+first stage} -40 -280 0 0 0.2 0.2 {}
+T {10/0.4 over 4/0.45:
+NMOS gate, taper 3.3} 260 -280 0 0 0.2 0.2 {}
+T {3/0.4 over 1.2/0.45:
+small PMOS gate} 660 -280 0 0 0.2 0.2 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
+C {opin.sym} 520 0 0 0 {name=p2 lab=out}
+C {opin.sym} 900 0 0 0 {name=p3 lab=outb}
+C {iopin.sym} -200 -200 0 1 {name=p4 lab=vddh}
+C {iopin.sym} -200 200 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MP1 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -80 0 0 {name=MP2 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=MN2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -80 0 0 {name=MP3 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 80 0 0 {name=MN3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 150 0 0 0 {name=l1 lab=mid}
+C {lab_pin.sym} 640 0 0 0 {name=l2 lab=out}
+N -200 -200 20 -200 {lab=vddh}
+N 20 -200 60 -200 {lab=vddh}
+N 60 -200 320 -200 {lab=vddh}
+N 320 -200 360 -200 {lab=vddh}
+N 360 -200 720 -200 {lab=vddh}
+N 720 -200 760 -200 {lab=vddh}
+N -200 200 20 200 {lab=vss}
+N 20 200 60 200 {lab=vss}
+N 60 200 320 200 {lab=vss}
+N 320 200 360 200 {lab=vss}
+N 360 200 720 200 {lab=vss}
+N 720 200 760 200 {lab=vss}
+N 20 -110 20 -200 {lab=vddh}
+N 20 -80 60 -80 {lab=vddh}
+N 60 -80 60 -200 {lab=vddh}
+N 20 110 20 200 {lab=vss}
+N 20 80 60 80 {lab=vss}
+N 60 80 60 200 {lab=vss}
+N -20 -80 -20 0 {lab=in}
+N -20 0 -20 80 {lab=in}
+N -200 0 -20 0 {lab=in}
+N 20 -50 20 0 {lab=mid}
+N 20 0 20 50 {lab=mid}
+N 20 0 150 0 {lab=mid}
+N 150 0 280 0 {lab=mid}
+N 320 -110 320 -200 {lab=vddh}
+N 320 -80 360 -80 {lab=vddh}
+N 360 -80 360 -200 {lab=vddh}
+N 320 110 320 200 {lab=vss}
+N 320 80 360 80 {lab=vss}
+N 360 80 360 200 {lab=vss}
+N 280 -80 280 0 {lab=mid}
+N 280 0 280 80 {lab=mid}
+N 320 -50 320 0 {lab=out}
+N 320 0 320 50 {lab=out}
+N 320 0 520 0 {lab=out}
+N 720 -110 720 -200 {lab=vddh}
+N 720 -80 760 -80 {lab=vddh}
+N 760 -80 760 -200 {lab=vddh}
+N 720 110 720 200 {lab=vss}
+N 720 80 760 80 {lab=vss}
+N 760 80 760 200 {lab=vss}
+N 680 -80 680 0 {lab=out}
+N 680 0 680 80 {lab=out}
+N 640 0 680 0 {lab=out}
+N 720 -50 720 0 {lab=outb}
+N 720 0 720 50 {lab=outb}
+N 720 0 900 0 {lab=outb}
