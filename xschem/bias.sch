@@ -6,51 +6,82 @@ S {}
 E {}
 T {------------------------------------------------------------
 bias.sch    Reference current mirror with power-down
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
-C {iopin.sym} -360 -160 0 0 {name=p1 lab=iref}
-C {ipin.sym} -360 -120 0 0 {name=p2 lab=pd}
-C {iopin.sym} -360 -80 0 0 {name=p3 lab=ibias1}
-C {iopin.sym} -360 -40 0 0 {name=p4 lab=ibias2}
-C {iopin.sym} -360 0 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -360 40 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=pdb}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=pd}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=pdb}
-C {lab_pin.sym} 240 0 0 0 {name=l12 lab=pd}
-C {lab_pin.sym} 280 30 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l15 lab=iref}
-C {lab_pin.sym} 500 0 0 0 {name=l16 lab=iref}
-C {lab_pin.sym} 540 30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l18 lab=vss}
-T {2/2: takes iref awake and asleep, pin near 0.5 V} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=a1}
-C {lab_pin.sym} 760 0 0 0 {name=l20 lab=iref}
-C {lab_pin.sym} 800 30 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 800 0 0 1 {name=l22 lab=vss}
-T {1:1 mirror} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l23 lab=a2}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=iref}
-C {lab_pin.sym} 1060 30 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l26 lab=vss}
-T {1:1 mirror} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l27 lab=ibias1}
-C {lab_pin.sym} 1280 0 0 0 {name=l28 lab=pdb}
-C {lab_pin.sym} 1320 30 0 1 {name=l29 lab=a1}
-C {lab_pin.sym} 1320 0 0 1 {name=l30 lab=vss}
-T {L 0.5: low leakage when cut} 1330 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l31 lab=ibias2}
-C {lab_pin.sym} -20 200 0 0 {name=l32 lab=pdb}
-C {lab_pin.sym} 20 230 0 1 {name=l33 lab=a2}
-C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vss}
-T {L 0.5: low leakage when cut} 30 130 0 0 0.2 0.2 {}
+------------------------------------------------------------} -200 -420 0 0 0.3 0.3 {}
+T {L 0.5: low leakage
+when cut} 470 20 0 1 0.2 0.2 {}
+T {L 0.5: low leakage
+when cut} 980 20 0 0 0.2 0.2 {}
+T {1:1 mirror} 540 280 0 0 0.2 0.2 {}
+T {2/2: takes iref awake and
+asleep, pin near 0.5 V} 660 280 0 0 0.2 0.2 {}
+T {1:1 mirror} 900 280 0 0 0.2 0.2 {}
+C {iopin.sym} 720 -200 0 0 {name=p1 lab=iref}
+C {ipin.sym} -200 -50 0 0 {name=p2 lab=pd}
+C {iopin.sym} 540 -200 0 0 {name=p3 lab=ibias1}
+C {iopin.sym} 900 -200 0 0 {name=p4 lab=ibias2}
+C {iopin.sym} -200 -260 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -200 260 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 180 0 0 {name=M0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 1 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 180 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 40 0 1 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 40 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 300 -50 0 0 {name=l1 lab=pdb}
+C {lab_wire.sym} 540 110 0 0 {name=l2 lab=a1}
+C {lab_wire.sym} 900 110 0 0 {name=l3 lab=a2}
+N -200 -260 20 -260 {lab=vdd}
+N 20 -260 60 -260 {lab=vdd}
+N 20 -150 20 -260 {lab=vdd}
+N 20 -120 60 -120 {lab=vdd}
+N 60 -120 60 -260 {lab=vdd}
+N -20 -120 -20 -50 {lab=pd}
+N -20 -50 -20 20 {lab=pd}
+N -200 -50 -20 -50 {lab=pd}
+N 20 -90 20 -50 {lab=pdb}
+N 20 -50 20 -10 {lab=pdb}
+N 20 -50 300 -50 {lab=pdb}
+N 300 -50 640 -50 {lab=pdb}
+N 640 -50 640 40 {lab=pdb}
+N 580 40 640 40 {lab=pdb}
+N 640 40 860 40 {lab=pdb}
+N 540 10 540 -200 {lab=ibias1}
+N 900 10 900 -200 {lab=ibias2}
+N 540 70 540 110 {lab=a1}
+N 540 110 540 150 {lab=a1}
+N 900 70 900 110 {lab=a2}
+N 900 110 900 150 {lab=a2}
+N 720 150 720 120 {lab=iref}
+N 720 120 720 -200 {lab=iref}
+N 640 120 720 120 {lab=iref}
+N 640 120 640 180 {lab=iref}
+N 580 180 640 180 {lab=iref}
+N 640 180 680 180 {lab=iref}
+N 720 120 820 120 {lab=iref}
+N 820 120 820 180 {lab=iref}
+N 820 180 860 180 {lab=iref}
+N 540 40 500 40 {lab=vss}
+N 500 40 500 180 {lab=vss}
+N 540 180 500 180 {lab=vss}
+N 500 180 500 260 {lab=vss}
+N 900 40 940 40 {lab=vss}
+N 940 40 940 180 {lab=vss}
+N 900 180 940 180 {lab=vss}
+N 940 180 940 260 {lab=vss}
+N 720 180 760 180 {lab=vss}
+N 760 180 760 260 {lab=vss}
+N 20 50 20 260 {lab=vss}
+N 20 20 60 20 {lab=vss}
+N 60 20 60 260 {lab=vss}
+N 540 210 540 260 {lab=vss}
+N 720 210 720 260 {lab=vss}
+N 900 210 900 260 {lab=vss}
+N -200 260 20 260 {lab=vss}
+N 20 260 60 260 {lab=vss}
+N 60 260 500 260 {lab=vss}
+N 500 260 540 260 {lab=vss}
+N 540 260 720 260 {lab=vss}
+N 720 260 760 260 {lab=vss}
+N 760 260 900 260 {lab=vss}
+N 900 260 940 260 {lab=vss}
