@@ -6,84 +6,147 @@ S {}
 E {}
 T {------------------------------------------------------------
 level_shifter_en.sch    1.2 V to VDDH shifter, powers up low
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
-C {ipin.sym} -360 -160 0 0 {name=p1 lab=in}
-C {opin.sym} -360 -120 0 0 {name=p2 lab=out}
-C {opin.sym} -360 -80 0 0 {name=p3 lab=outb}
-C {iopin.sym} -360 -40 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -360 0 0 0 {name=p5 lab=vddh}
-C {iopin.sym} -360 40 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=inb}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=in}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vdd}
-T {1/0.13: own input inverter} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=inb}
-C {lab_pin.sym} 240 0 0 0 {name=l12 lab=in}
-C {lab_pin.sym} 280 30 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l15 lab=x1}
-C {lab_pin.sym} 500 0 0 0 {name=l16 lab=in}
-C {lab_pin.sym} 540 30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l18 lab=vss}
-T {4/0.13: lv pull-down, full 1.08 V drive} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MN3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=a}
-C {lab_pin.sym} 760 0 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 800 30 0 1 {name=l21 lab=x1}
-C {lab_pin.sym} 800 0 0 1 {name=l22 lab=vss}
-T {8/0.45: cascode at vdd, x1 stays below 1.1 V} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l23 lab=x2}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=inb}
-C {lab_pin.sym} 1060 30 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l26 lab=vss}
-T {mirror of MN2 and MN3} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN5 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l27 lab=b}
-C {lab_pin.sym} 1280 0 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 1320 30 0 1 {name=l29 lab=x2}
-C {lab_pin.sym} 1320 0 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l31 lab=a}
-C {lab_pin.sym} -20 200 0 0 {name=l32 lab=b}
-C {lab_pin.sym} 20 170 0 1 {name=l33 lab=vddh}
-C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vddh}
-T {0.5/0.4: a side wins at power-up} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 230 0 1 {name=l35 lab=b}
-C {lab_pin.sym} 240 200 0 0 {name=l36 lab=a}
-C {lab_pin.sym} 280 170 0 1 {name=l37 lab=vddh}
-C {lab_pin.sym} 280 200 0 1 {name=l38 lab=vddh}
-T {0.3/1: weak, b stays low at power-up} 290 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=MP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 230 0 1 {name=l39 lab=out}
-C {lab_pin.sym} 500 200 0 0 {name=l40 lab=a}
-C {lab_pin.sym} 540 170 0 1 {name=l41 lab=vddh}
-C {lab_pin.sym} 540 200 0 1 {name=l42 lab=vddh}
-T {1/0.4 over 0.5/0.45: output inverters} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 170 0 1 {name=l43 lab=out}
-C {lab_pin.sym} 760 200 0 0 {name=l44 lab=a}
-C {lab_pin.sym} 800 230 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 800 200 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l47 lab=outb}
-C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=b}
-C {lab_pin.sym} 1060 170 0 1 {name=l49 lab=vddh}
-C {lab_pin.sym} 1060 200 0 1 {name=l50 lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l51 lab=outb}
-C {lab_pin.sym} 1280 200 0 0 {name=l52 lab=b}
-C {lab_pin.sym} 1320 230 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1320 200 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l55 lab=b}
-C {lab_pin.sym} -20 400 0 0 {name=l56 lab=a}
-C {lab_pin.sym} 20 430 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l58 lab=vss}
-T {1/0.45: pulls b low while a is high, so out powers up low} 30 330 0 0 0.2 0.2 {}
+------------------------------------------------------------} -700 -480 0 0 0.3 0.3 {}
+T {1/0.13: own input inverter} -620 -170 0 0 0.2 0.2 {}
+T {0.5/0.4: a side wins
+at power-up} -170 -250 0 1 0.2 0.2 {}
+T {0.3/1: weak, b stays
+low at power-up} 170 -250 0 0 0.2 0.2 {}
+T {8/0.45: cascode at vdd,
+x1 stays below 1.1 V} -200 -40 0 1 0.2 0.2 {}
+T {4/0.13: lv pull-down,
+full 1.08 V drive} -200 80 0 1 0.2 0.2 {}
+T {mirror of MN2 and MN3} 200 100 0 0 0.2 0.2 {}
+T {1/0.45: pulls b low while a is high,
+so out powers up low} 380 -30 0 0 0.2 0.2 {}
+T {1/0.4 over 0.5/0.45: output inverters} 580 -360 0 0 0.2 0.2 {}
+C {ipin.sym} -700 40 0 0 {name=p1 lab=in}
+C {opin.sym} 760 -70 0 0 {name=p2 lab=out}
+C {opin.sym} 1060 -70 0 0 {name=p3 lab=outb}
+C {iopin.sym} -700 -120 0 1 {name=p4 lab=vdd}
+C {iopin.sym} 1060 -300 0 0 {name=p5 lab=vddh}
+C {iopin.sym} -700 200 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -20 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 100 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 60 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=MN3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 1 {name=MN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -60 0 1 {name=MN5 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 -200 0 1 {name=MP2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -200 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 60 0 0 {name=MN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -80 0 0 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -420 40 0 1 {name=l1 lab=inb}
+C {lab_pin.sym} -180 60 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 180 60 0 1 {name=l3 lab=inb}
+C {lab_pin.sym} -180 -60 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} 180 -60 0 1 {name=l5 lab=vdd}
+C {lab_wire.sym} -100 -120 0 0 {name=l6 lab=a}
+C {lab_wire.sym} 100 -110 0 1 {name=l7 lab=b}
+C {lab_wire.sym} -100 0 0 0 {name=l8 lab=x1}
+C {lab_wire.sym} 100 0 0 1 {name=l9 lab=x2}
+C {lab_pin.sym} 240 -80 0 0 {name=l10 lab=a}
+C {lab_pin.sym} 540 -70 0 0 {name=l11 lab=a}
+C {lab_pin.sym} 840 -70 0 0 {name=l12 lab=b}
+N -700 -120 -540 -120 {lab=vdd}
+N -540 -120 -500 -120 {lab=vdd}
+N -540 -50 -540 -120 {lab=vdd}
+N -540 -20 -500 -20 {lab=vdd}
+N -500 -20 -500 -120 {lab=vdd}
+N -580 -20 -580 40 {lab=in}
+N -580 40 -580 100 {lab=in}
+N -700 40 -580 40 {lab=in}
+N -540 10 -540 40 {lab=inb}
+N -540 40 -540 70 {lab=inb}
+N -540 40 -420 40 {lab=inb}
+N -540 130 -540 200 {lab=vss}
+N -540 100 -500 100 {lab=vss}
+N -500 100 -500 200 {lab=vss}
+N -140 -300 -100 -300 {lab=vddh}
+N -100 -300 100 -300 {lab=vddh}
+N 100 -300 140 -300 {lab=vddh}
+N 140 -300 620 -300 {lab=vddh}
+N 620 -300 660 -300 {lab=vddh}
+N 660 -300 920 -300 {lab=vddh}
+N 920 -300 960 -300 {lab=vddh}
+N 960 -300 1060 -300 {lab=vddh}
+N -700 200 -540 200 {lab=vss}
+N -540 200 -500 200 {lab=vss}
+N -500 200 -100 200 {lab=vss}
+N -100 200 -60 200 {lab=vss}
+N -60 200 60 200 {lab=vss}
+N 60 200 100 200 {lab=vss}
+N 100 200 320 200 {lab=vss}
+N 320 200 360 200 {lab=vss}
+N 360 200 620 200 {lab=vss}
+N 620 200 660 200 {lab=vss}
+N 660 200 920 200 {lab=vss}
+N 920 200 960 200 {lab=vss}
+N -100 -230 -100 -300 {lab=vddh}
+N -100 -200 -140 -200 {lab=vddh}
+N -140 -200 -140 -300 {lab=vddh}
+N 100 -230 100 -300 {lab=vddh}
+N 100 -200 140 -200 {lab=vddh}
+N 140 -200 140 -300 {lab=vddh}
+N -100 -170 -100 -150 {lab=a}
+N -100 -150 -100 -120 {lab=a}
+N -100 -120 -100 -90 {lab=a}
+N -100 -150 30 -150 {lab=a}
+N 30 -150 30 -200 {lab=a}
+N 30 -200 60 -200 {lab=a}
+N 100 -170 100 -130 {lab=b}
+N 100 -130 100 -110 {lab=b}
+N 100 -110 100 -90 {lab=b}
+N 100 -130 -30 -130 {lab=b}
+N -30 -130 -30 -200 {lab=b}
+N -30 -200 -60 -200 {lab=b}
+N 100 -110 320 -110 {lab=b}
+N -180 -60 -140 -60 {lab=vdd}
+N 180 -60 140 -60 {lab=vdd}
+N -100 -30 -100 0 {lab=x1}
+N -100 0 -100 30 {lab=x1}
+N 100 -30 100 0 {lab=x2}
+N 100 0 100 30 {lab=x2}
+N -180 60 -140 60 {lab=in}
+N 180 60 140 60 {lab=inb}
+N -100 -60 -60 -60 {lab=vss}
+N -60 -60 -60 60 {lab=vss}
+N -100 60 -60 60 {lab=vss}
+N -60 60 -60 200 {lab=vss}
+N 100 -60 60 -60 {lab=vss}
+N 60 -60 60 60 {lab=vss}
+N 100 60 60 60 {lab=vss}
+N 60 60 60 200 {lab=vss}
+N -100 90 -100 200 {lab=vss}
+N 100 90 100 200 {lab=vss}
+N 240 -80 280 -80 {lab=a}
+N 320 -50 320 200 {lab=vss}
+N 320 -80 360 -80 {lab=vss}
+N 360 -80 360 200 {lab=vss}
+N 620 -230 620 -300 {lab=vddh}
+N 620 -200 660 -200 {lab=vddh}
+N 660 -200 660 -300 {lab=vddh}
+N 580 -200 580 -70 {lab=a}
+N 580 -70 580 60 {lab=a}
+N 540 -70 580 -70 {lab=a}
+N 620 -170 620 -70 {lab=out}
+N 620 -70 620 30 {lab=out}
+N 620 -70 760 -70 {lab=out}
+N 620 90 620 200 {lab=vss}
+N 620 60 660 60 {lab=vss}
+N 660 60 660 200 {lab=vss}
+N 920 -230 920 -300 {lab=vddh}
+N 920 -200 960 -200 {lab=vddh}
+N 960 -200 960 -300 {lab=vddh}
+N 880 -200 880 -70 {lab=b}
+N 880 -70 880 60 {lab=b}
+N 840 -70 880 -70 {lab=b}
+N 920 -170 920 -70 {lab=outb}
+N 920 -70 920 30 {lab=outb}
+N 920 -70 1060 -70 {lab=outb}
+N 920 90 920 200 {lab=vss}
+N 920 60 960 60 {lab=vss}
+N 960 60 960 200 {lab=vss}
