@@ -6,138 +6,255 @@ S {}
 E {}
 T {------------------------------------------------------------
 comparator.sch    Continuous-time comparator with regenerative load
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
-T {sleep holds d1, d2 and o2 low, which sets f high and out low} -420 -250 0 0 0.25 0.25 {}
-C {ipin.sym} -360 -160 0 0 {name=p1 lab=inp}
-C {ipin.sym} -360 -120 0 0 {name=p2 lab=inm}
-C {opin.sym} -360 -80 0 0 {name=p3 lab=out}
-C {iopin.sym} -360 -40 0 0 {name=p4 lab=ibias}
-C {ipin.sym} -360 0 0 0 {name=p5 lab=pd}
-C {iopin.sym} -360 40 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -360 80 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l8 lab=pdb}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=pd}
-C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l12 lab=pdb}
-C {lab_pin.sym} 240 0 0 0 {name=l13 lab=pd}
-C {lab_pin.sym} 280 30 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 280 0 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l16 lab=ibias}
-C {lab_pin.sym} 500 0 0 0 {name=l17 lab=ibias}
-C {lab_pin.sym} 540 -30 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 540 0 0 1 {name=l19 lab=vdd}
-T {2/0.5: takes the 10 uA reference} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MBU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 30 0 1 {name=l20 lab=ibias}
-C {lab_pin.sym} 760 0 0 0 {name=l21 lab=pdb}
-C {lab_pin.sym} 800 -30 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 800 0 0 1 {name=l23 lab=vdd}
-T {stops the mirror in sleep} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l24 lab=cs}
-C {lab_pin.sym} 1020 0 0 0 {name=l25 lab=ibias}
-C {lab_pin.sym} 1060 -30 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l27 lab=vdd}
-T {8 x MB: 80 uA tail} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l28 lab=d1}
-C {lab_pin.sym} 1280 0 0 0 {name=l29 lab=inp}
-C {lab_pin.sym} 1320 -30 0 1 {name=l30 lab=cs}
-C {lab_pin.sym} 1320 0 0 1 {name=l31 lab=cs}
-T {10/0.5 in two fingers: pair alone 1.4 mV sigma} 1330 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l32 lab=d2}
-C {lab_pin.sym} -20 200 0 0 {name=l33 lab=inm}
-C {lab_pin.sym} 20 170 0 1 {name=l34 lab=cs}
-C {lab_pin.sym} 20 200 0 1 {name=l35 lab=cs}
-T {10/0.5 in two fingers: pair alone 1.4 mV sigma} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 1 {name=l36 lab=d1}
-C {lab_pin.sym} 240 200 0 0 {name=l37 lab=d1}
-C {lab_pin.sym} 280 230 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 280 200 0 1 {name=l39 lab=vss}
-T {diode load} 290 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l40 lab=d2}
-C {lab_pin.sym} 500 200 0 0 {name=l41 lab=d2}
-C {lab_pin.sym} 540 230 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 540 200 0 1 {name=l43 lab=vss}
-T {diode load} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 170 0 1 {name=l44 lab=d1}
-C {lab_pin.sym} 760 200 0 0 {name=l45 lab=d2}
-C {lab_pin.sym} 800 230 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 800 200 0 1 {name=l47 lab=vss}
-T {half of M3: gain 2, no hysteresis} 810 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M6 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l48 lab=d2}
-C {lab_pin.sym} 1020 200 0 0 {name=l49 lab=d1}
-C {lab_pin.sym} 1060 230 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 1060 200 0 1 {name=l51 lab=vss}
-T {half of M4: gain 2, no hysteresis} 1070 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MZ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l52 lab=d1}
-C {lab_pin.sym} 1280 200 0 0 {name=l53 lab=pd}
-C {lab_pin.sym} 1320 230 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 1320 200 0 1 {name=l55 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MZ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l56 lab=d2}
-C {lab_pin.sym} -20 400 0 0 {name=l57 lab=pd}
-C {lab_pin.sym} 20 430 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l59 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M7 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 370 0 1 {name=l60 lab=e}
-C {lab_pin.sym} 240 400 0 0 {name=l61 lab=d2}
-C {lab_pin.sym} 280 430 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 280 400 0 1 {name=l63 lab=vss}
-T {1.2 x M4: idle while inp is below inm} 290 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M8 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l64 lab=o2}
-C {lab_pin.sym} 500 400 0 0 {name=l65 lab=d1}
-C {lab_pin.sym} 540 430 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 540 400 0 1 {name=l67 lab=vss}
-T {1.2 x M3} 550 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 430 0 1 {name=l68 lab=e}
-C {lab_pin.sym} 760 400 0 0 {name=l69 lab=e}
-C {lab_pin.sym} 800 370 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 800 400 0 1 {name=l71 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l72 lab=o2}
-C {lab_pin.sym} 1020 400 0 0 {name=l73 lab=e}
-C {lab_pin.sym} 1060 370 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 1060 400 0 1 {name=l75 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MZO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l76 lab=o2}
-C {lab_pin.sym} 1280 400 0 0 {name=l77 lab=pd}
-C {lab_pin.sym} 1320 430 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 1320 400 0 1 {name=l79 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l80 lab=f}
-C {lab_pin.sym} -20 600 0 0 {name=l81 lab=o2}
-C {lab_pin.sym} 20 570 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vdd}
-T {half of M10: replica stage, trips at o2 = e} 30 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l84 lab=f}
-C {lab_pin.sym} 240 600 0 0 {name=l85 lab=d2}
-C {lab_pin.sym} 280 630 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 280 600 0 1 {name=l87 lab=vss}
-T {half of M7} 290 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l88 lab=out}
-C {lab_pin.sym} 500 600 0 0 {name=l89 lab=f}
-C {lab_pin.sym} 540 570 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 540 600 0 1 {name=l91 lab=vdd}
-T {1.5/0.13: sharp rise into the toggle input and wire} 550 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=MNO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=l92 lab=out}
-C {lab_pin.sym} 760 600 0 0 {name=l93 lab=f}
-C {lab_pin.sym} 800 630 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 800 600 0 1 {name=l95 lab=vss}
-T {0.4/0.13: release edge only, light load on f} 810 530 0 0 0.2 0.2 {}
+------------------------------------------------------------} -800 -680 0 0 0.3 0.3 {}
+T {sleep holds d1, d2 and o2 low, which sets f high and out low} -800 -560 0 0 0.25 0.25 {}
+T {stops the mirror
+in sleep} -700 -400 0 0 0.2 0.2 {}
+T {2/0.5: takes the 10 uA reference} -330 -400 0 0 0.2 0.2 {}
+T {8 x MB: 80 uA tail} 60 -400 0 0 0.2 0.2 {}
+T {10/0.5 in two fingers:
+pair alone 1.4 mV sigma} -220 -100 0 0 0.2 0.2 {}
+T {matched to M1} 130 -100 0 0 0.2 0.2 {}
+T {diode load} -300 320 0 0 0.2 0.2 {}
+T {half of M3: gain 2,
+no hysteresis} -150 320 0 0 0.2 0.2 {}
+T {half of M4: gain 2,
+no hysteresis} 40 320 0 0 0.2 0.2 {}
+T {diode load} 200 320 0 0 0.2 0.2 {}
+T {1.2 x M4: idle while
+inp is below inm} 780 320 0 0 0.2 0.2 {}
+T {1.2 x M3} 1040 320 0 0 0.2 0.2 {}
+T {half of M10: replica stage,
+trips at o2 = e} 1300 -400 0 0 0.2 0.2 {}
+T {half of M7} 1460 320 0 0 0.2 0.2 {}
+T {1.5/0.13: sharp rise into
+the toggle input and wire} 1740 -200 0 0 0.2 0.2 {}
+T {0.4/0.13: release edge only,
+light load on f} 1620 320 0 0 0.2 0.2 {}
+C {ipin.sym} -800 -160 0 0 {name=p1 lab=inp}
+C {ipin.sym} -800 -100 0 0 {name=p2 lab=inm}
+C {opin.sym} 1840 0 0 0 {name=p3 lab=out}
+C {iopin.sym} -800 -260 0 1 {name=p4 lab=ibias}
+C {ipin.sym} -800 100 0 0 {name=p5 lab=pd}
+C {iopin.sym} -800 -420 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -800 300 0 1 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -320 0 1 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 -320 0 0 {name=MBU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MT l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -160 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 1 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 0 {name=M4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 100 0 1 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=M6 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 100 0 0 {name=MZ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 1 {name=MZ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 1 {name=M7 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 100 0 0 {name=M8 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -160 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -160 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 1 {name=MZO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -160 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -60 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 60 0 0 {name=MNO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -740 -100 0 1 {name=l1 lab=inm}
+C {lab_pin.sym} -640 -320 0 0 {name=l2 lab=pdb}
+C {lab_wire.sym} 0 -250 0 0 {name=l3 lab=cs}
+C {lab_pin.sym} 320 -160 0 1 {name=l4 lab=inm}
+C {lab_wire.sym} -240 -60 0 0 {name=l5 lab=d1}
+C {lab_wire.sym} 240 -60 0 1 {name=l6 lab=d2}
+C {lab_wire.sym} 520 100 0 0 {name=l7 lab=pd}
+C {lab_pin.sym} 680 0 0 1 {name=l8 lab=pdb}
+C {lab_wire.sym} 840 -20 0 0 {name=l9 lab=e}
+C {lab_pin.sym} 900 100 0 1 {name=l10 lab=d2}
+C {lab_pin.sym} 1020 100 0 0 {name=l11 lab=d1}
+C {lab_pin.sym} 1360 100 0 1 {name=l12 lab=pd}
+C {lab_wire.sym} 1240 -100 0 0 {name=l13 lab=o2}
+C {lab_pin.sym} 1460 100 0 0 {name=l14 lab=d2}
+C {lab_wire.sym} 1580 0 0 0 {name=l15 lab=f}
+N -800 -420 -560 -420 {lab=vdd}
+N -560 -420 -460 -420 {lab=vdd}
+N -460 -420 -360 -420 {lab=vdd}
+N -360 -420 0 -420 {lab=vdd}
+N 0 -420 40 -420 {lab=vdd}
+N 40 -420 600 -420 {lab=vdd}
+N 600 -420 640 -420 {lab=vdd}
+N 640 -420 800 -420 {lab=vdd}
+N 800 -420 840 -420 {lab=vdd}
+N 840 -420 1080 -420 {lab=vdd}
+N 1080 -420 1120 -420 {lab=vdd}
+N 1120 -420 1520 -420 {lab=vdd}
+N 1520 -420 1560 -420 {lab=vdd}
+N 1560 -420 1680 -420 {lab=vdd}
+N 1680 -420 1720 -420 {lab=vdd}
+N -800 300 -440 300 {lab=vss}
+N -440 300 -400 300 {lab=vss}
+N -400 300 -280 300 {lab=vss}
+N -280 300 -240 300 {lab=vss}
+N -240 300 -140 300 {lab=vss}
+N -140 300 -100 300 {lab=vss}
+N -100 300 100 300 {lab=vss}
+N 100 300 140 300 {lab=vss}
+N 140 300 240 300 {lab=vss}
+N 240 300 280 300 {lab=vss}
+N 280 300 400 300 {lab=vss}
+N 400 300 440 300 {lab=vss}
+N 440 300 600 300 {lab=vss}
+N 600 300 640 300 {lab=vss}
+N 640 300 800 300 {lab=vss}
+N 800 300 840 300 {lab=vss}
+N 840 300 1080 300 {lab=vss}
+N 1080 300 1180 300 {lab=vss}
+N 1180 300 1280 300 {lab=vss}
+N 1280 300 1520 300 {lab=vss}
+N 1520 300 1560 300 {lab=vss}
+N 1560 300 1680 300 {lab=vss}
+N 1680 300 1720 300 {lab=vss}
+N -800 -260 -560 -260 {lab=ibias}
+N -560 -290 -560 -260 {lab=ibias}
+N -560 -260 -360 -260 {lab=ibias}
+N -360 -290 -360 -260 {lab=ibias}
+N -280 -260 -360 -260 {lab=ibias}
+N -280 -320 -280 -260 {lab=ibias}
+N -320 -320 -280 -320 {lab=ibias}
+N -280 -320 -40 -320 {lab=ibias}
+N -560 -350 -560 -420 {lab=vdd}
+N -360 -350 -360 -420 {lab=vdd}
+N -560 -320 -460 -320 {lab=vdd}
+N -360 -320 -460 -320 {lab=vdd}
+N -460 -320 -460 -420 {lab=vdd}
+N -600 -320 -640 -320 {lab=pdb}
+N 0 -350 0 -420 {lab=vdd}
+N 0 -320 40 -320 {lab=vdd}
+N 40 -320 40 -420 {lab=vdd}
+N 0 -290 0 -250 {lab=cs}
+N 0 -250 0 -220 {lab=cs}
+N -240 -220 -200 -220 {lab=cs}
+N -200 -220 0 -220 {lab=cs}
+N 0 -220 200 -220 {lab=cs}
+N 200 -220 240 -220 {lab=cs}
+N -240 -190 -240 -220 {lab=cs}
+N 240 -190 240 -220 {lab=cs}
+N -240 -160 -200 -160 {lab=cs}
+N -200 -160 -200 -220 {lab=cs}
+N 240 -160 200 -160 {lab=cs}
+N 200 -160 200 -220 {lab=cs}
+N -800 -160 -280 -160 {lab=inp}
+N -800 -100 -740 -100 {lab=inm}
+N 280 -160 320 -160 {lab=inm}
+N -240 -130 -240 -60 {lab=d1}
+N -240 -60 -240 0 {lab=d1}
+N -240 0 -240 50 {lab=d1}
+N -240 50 -240 70 {lab=d1}
+N 240 -130 240 -60 {lab=d2}
+N 240 -60 240 0 {lab=d2}
+N 240 0 240 50 {lab=d2}
+N 240 50 240 70 {lab=d2}
+N -440 70 -440 0 {lab=d1}
+N -440 0 -240 0 {lab=d1}
+N -440 130 -440 300 {lab=vss}
+N -440 100 -400 100 {lab=vss}
+N -400 100 -400 300 {lab=vss}
+N -800 100 -480 100 {lab=pd}
+N -240 130 -240 300 {lab=vss}
+N -240 100 -280 100 {lab=vss}
+N -280 100 -280 300 {lab=vss}
+N -200 100 -200 50 {lab=d1}
+N -240 50 -200 50 {lab=d1}
+N -200 50 -100 50 {lab=d1}
+N -100 70 -100 50 {lab=d1}
+N -100 50 -100 30 {lab=d1}
+N -100 130 -100 300 {lab=vss}
+N -100 100 -140 100 {lab=vss}
+N -140 100 -140 300 {lab=vss}
+N 100 70 100 50 {lab=d2}
+N 100 50 100 10 {lab=d2}
+N 100 130 100 300 {lab=vss}
+N 100 100 140 100 {lab=vss}
+N 140 100 140 300 {lab=vss}
+N 240 130 240 300 {lab=vss}
+N 240 100 280 100 {lab=vss}
+N 280 100 280 300 {lab=vss}
+N 200 100 200 50 {lab=d2}
+N 240 50 200 50 {lab=d2}
+N 200 50 100 50 {lab=d2}
+N -60 100 -60 10 {lab=d2}
+N -60 10 100 10 {lab=d2}
+N 60 100 60 30 {lab=d1}
+N 60 30 -100 30 {lab=d1}
+N 440 70 440 0 {lab=d2}
+N 440 0 240 0 {lab=d2}
+N 440 130 440 300 {lab=vss}
+N 440 100 400 100 {lab=vss}
+N 400 100 400 300 {lab=vss}
+N 480 100 520 100 {lab=pd}
+N 520 100 560 100 {lab=pd}
+N 560 -60 560 60 {lab=pd}
+N 560 60 560 100 {lab=pd}
+N 600 -90 600 -420 {lab=vdd}
+N 600 -60 640 -60 {lab=vdd}
+N 640 -60 640 -420 {lab=vdd}
+N 600 90 600 300 {lab=vss}
+N 600 60 640 60 {lab=vss}
+N 640 60 640 300 {lab=vss}
+N 600 -30 600 0 {lab=pdb}
+N 600 0 600 30 {lab=pdb}
+N 600 0 680 0 {lab=pdb}
+N 840 -190 840 -420 {lab=vdd}
+N 840 -160 800 -160 {lab=vdd}
+N 800 -160 800 -420 {lab=vdd}
+N 880 -160 920 -160 {lab=e}
+N 920 -160 1040 -160 {lab=e}
+N 920 -160 920 -100 {lab=e}
+N 920 -100 840 -100 {lab=e}
+N 840 -130 840 -100 {lab=e}
+N 840 -100 840 -20 {lab=e}
+N 840 -20 840 70 {lab=e}
+N 840 130 840 300 {lab=vss}
+N 840 100 800 100 {lab=vss}
+N 800 100 800 300 {lab=vss}
+N 880 100 900 100 {lab=d2}
+N 1080 -190 1080 -420 {lab=vdd}
+N 1080 -160 1120 -160 {lab=vdd}
+N 1120 -160 1120 -420 {lab=vdd}
+N 1080 -130 1080 -100 {lab=o2}
+N 1080 -100 1080 50 {lab=o2}
+N 1080 50 1080 70 {lab=o2}
+N 1080 130 1080 300 {lab=vss}
+N 1080 100 1180 100 {lab=vss}
+N 1040 100 1020 100 {lab=d1}
+N 1280 70 1280 50 {lab=o2}
+N 1280 50 1080 50 {lab=o2}
+N 1280 130 1280 300 {lab=vss}
+N 1280 100 1180 100 {lab=vss}
+N 1180 100 1180 300 {lab=vss}
+N 1320 100 1360 100 {lab=pd}
+N 1080 -100 1240 -100 {lab=o2}
+N 1240 -100 1440 -100 {lab=o2}
+N 1440 -100 1440 -160 {lab=o2}
+N 1440 -160 1480 -160 {lab=o2}
+N 1520 -190 1520 -420 {lab=vdd}
+N 1520 -160 1560 -160 {lab=vdd}
+N 1560 -160 1560 -420 {lab=vdd}
+N 1520 -130 1520 0 {lab=f}
+N 1520 0 1520 70 {lab=f}
+N 1520 0 1580 0 {lab=f}
+N 1580 0 1640 0 {lab=f}
+N 1520 130 1520 300 {lab=vss}
+N 1520 100 1560 100 {lab=vss}
+N 1560 100 1560 300 {lab=vss}
+N 1480 100 1460 100 {lab=d2}
+N 1640 -60 1640 0 {lab=f}
+N 1640 0 1640 60 {lab=f}
+N 1680 -90 1680 -420 {lab=vdd}
+N 1680 -60 1720 -60 {lab=vdd}
+N 1720 -60 1720 -420 {lab=vdd}
+N 1680 90 1680 300 {lab=vss}
+N 1680 60 1720 60 {lab=vss}
+N 1720 60 1720 300 {lab=vss}
+N 1680 -30 1680 0 {lab=out}
+N 1680 0 1680 30 {lab=out}
+N 1680 0 1840 0 {lab=out}
