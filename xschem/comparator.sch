@@ -11,16 +11,18 @@ T {sleep holds d1, d2 and o2 low, which sets f high and out low} -800 -560 0 0 0
 T {stops the mirror
 in sleep} -700 -400 0 0 0.2 0.2 {}
 T {2/0.5: takes the 10 uA reference} -330 -400 0 0 0.2 0.2 {}
-T {8 x MB: 80 uA tail} 60 -400 0 0 0.2 0.2 {}
+T {10 x MB: 100 uA tail} 60 -400 0 0 0.2 0.2 {}
 T {10/0.5 in two fingers:
 pair alone 1.4 mV sigma} -220 -100 0 0 0.2 0.2 {}
 T {matched to M1} 130 -100 0 0 0.2 0.2 {}
-T {diode load} -300 320 0 0 0.2 0.2 {}
+T {2/0.5 diode load:
+four times the area for offset} -370 320 0 0 0.2 0.2 {}
 T {half of M3: gain 2,
 no hysteresis} -150 320 0 0 0.2 0.2 {}
 T {half of M4: gain 2,
 no hysteresis} 40 320 0 0 0.2 0.2 {}
-T {diode load} 200 320 0 0 0.2 0.2 {}
+T {2/0.5 diode load:
+four times the area for offset} 200 320 0 0 0.2 0.2 {}
 T {1.2 x M4: idle while
 inp is below inm} 780 320 0 0 0.2 0.2 {}
 T {1.2 x M3} 1040 320 0 0 0.2 0.2 {}
@@ -42,22 +44,22 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -320 0 1 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 -320 0 0 {name=MBU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MT l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MT l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -160 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 1 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 0 {name=M4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 100 0 1 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=M6 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 100 0 1 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 100 0 0 {name=MZ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 1 {name=MZ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 1 {name=M7 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 100 0 0 {name=M8 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 1 {name=M7 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 100 0 0 {name=M8 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -160 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -160 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 1 {name=MZO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -160 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -60 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 60 0 0 {name=MNO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 -100 0 1 {name=l1 lab=inm}
