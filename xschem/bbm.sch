@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 bbm.sch    Break-before-make gating of ST and RS
 ------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
 T {Each output closes its switch only after the driven gates} -420 -250 0 0 0.25 0.25 {}
 T {of the conflicting switches have fallen below the hv NMOS threshold.} -420 -220 0 0 0.25 0.25 {}
 C {ipin.sym} -360 -160 0 0 {name=p1 lab=s}

@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 clamp.sch    Overvoltage clamp for a unit-capacitor node
 ------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Drawn by schematics.py from its cell table} -420 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -160 0 0 {name=p1 lab=node}
 C {iopin.sym} -360 -120 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MD1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
