@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
-TRIP_SLACK = 0.02      # V of first-stage difference that re-arms a trip
+TRIP_SLACK = 0.25      # V of first-stage difference that re-arms a trip, about half its reset level
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
 LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
 
