@@ -46,6 +46,36 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 
 .include ../spice/flecam.spice
 
+*------------------------------------------------------------------ device stress
+* Every terminal node of the macro, for model/stress.py. Written by
+* 'python3 model/stress.py --dir RUN --save-lines' and rewritten with it when
+* a net under xdut changes, since the check fails on a node it cannot find.
+.save v(e1) v(e2) v(en) v(iref) v(pd) v(pkt)
++     v(pol) v(run) v(short) v(vdd) v(vddh) v(vref)
++     v(vstim) v(xdut.gen) v(xdut.genb) v(xdut.ghs1) v(xdut.ghs1b) v(xdut.ghs2)
++     v(xdut.ghs2b) v(xdut.gls1) v(xdut.gls1b) v(xdut.gls2) v(xdut.gls2b) v(xdut.gsh1)
++     v(xdut.gsh1b) v(xdut.gsh2) v(xdut.gsh2b) v(xdut.ibias1) v(xdut.ibias2) v(xdut.ret)
++     v(xdut.sen) v(xdut.senb) v(xdut.spol) v(xdut.spolb) v(xdut.ssh) v(xdut.sshb)
++     v(xdut.top) v(xdut.xbias.a1) v(xdut.xbias.a2) v(xdut.xbias.pdb) v(xdut.xcore.c1) v(xdut.xcore.c2)
++     v(xdut.xcore.grs1) v(xdut.xcore.grs1b) v(xdut.xcore.grs2) v(xdut.xcore.grs2b) v(xdut.xcore.gst1) v(xdut.xcore.gst1b)
++     v(xdut.xcore.gst2) v(xdut.xcore.gst2b) v(xdut.xcore.ors1) v(xdut.xcore.ors2) v(xdut.xcore.ost1) v(xdut.xcore.ost2)
++     v(xdut.xcore.out1) v(xdut.xcore.out2) v(xdut.xcore.r) v(xdut.xcore.rb) v(xdut.xcore.s) v(xdut.xcore.sb)
++     v(xdut.xcore.state) v(xdut.xcore.stateb) v(xdut.xcore.xbbm.o1a) v(xdut.xcore.xbbm.o1b) v(xdut.xcore.xbbm.o1n) v(xdut.xcore.xbbm.o2a)
++     v(xdut.xcore.xbbm.o2b) v(xdut.xcore.xbbm.o2c) v(xdut.xcore.xbbm.r1a) v(xdut.xcore.xbbm.r1n) v(xdut.xcore.xbbm.r2a) v(xdut.xcore.xbbm.r2n)
++     v(xdut.xcore.xclamp1.a) v(xdut.xcore.xclamp1.b) v(xdut.xcore.xclamp1.g) v(xdut.xcore.xclamp1.x) v(xdut.xcore.xclamp1.y) v(xdut.xcore.xclamp2.a)
++     v(xdut.xcore.xclamp2.b) v(xdut.xcore.xclamp2.g) v(xdut.xcore.xclamp2.x) v(xdut.xcore.xclamp2.y) v(xdut.xcore.xcmp1.cs) v(xdut.xcore.xcmp1.d1)
++     v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp1.e) v(xdut.xcore.xcmp1.f) v(xdut.xcore.xcmp1.o2) v(xdut.xcore.xcmp1.pdb) v(xdut.xcore.xcmp2.cs)
++     v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2) v(xdut.xcore.xcmp2.e) v(xdut.xcore.xcmp2.f) v(xdut.xcore.xcmp2.o2) v(xdut.xcore.xcmp2.pdb)
++     v(xdut.xcore.xdrs1.mid) v(xdut.xcore.xdrs2.mid) v(xdut.xcore.xdst1.mid) v(xdut.xcore.xdst2.mid) v(xdut.xcore.xls_run.a) v(xdut.xcore.xls_run.b)
++     v(xdut.xcore.xls_run.inb) v(xdut.xcore.xls_run.x1) v(xdut.xcore.xls_run.x2) v(xdut.xcore.xls_state.a) v(xdut.xcore.xls_state.b) v(xdut.xcore.xls_state.inb)
++     v(xdut.xcore.xls_state.x1) v(xdut.xcore.xls_state.x2) v(xdut.xcore.xtoggle.delay) v(xdut.xcore.xtoggle.delayb) v(xdut.xcore.xtoggle.drive) v(xdut.xcore.xtoggle.equal)
++     v(xdut.xcore.xtoggle.pk1) v(xdut.xcore.xtoggle.rc) v(xdut.xcore.xtoggle.rst1) v(xdut.xcore.xtoggle.rst2) v(xdut.xcore.xtoggle.runb) v(xdut.xcore.xtoggle.set1)
++     v(xdut.xcore.xtoggle.setp) v(xdut.xcore.xtoggle.xn1) v(xdut.xcore.xtoggle.xn2) v(xdut.xcore.xtoggle.xp) v(xdut.xden.mid) v(xdut.xdhs1.mid)
++     v(xdut.xdhs2.mid) v(xdut.xdls1.mid) v(xdut.xdls2.mid) v(xdut.xdsh1.mid) v(xdut.xdsh2.mid) v(xdut.xls_en.a)
++     v(xdut.xls_en.b) v(xdut.xls_en.inb) v(xdut.xls_en.x1) v(xdut.xls_en.x2) v(xdut.xls_pol.a) v(xdut.xls_pol.b)
++     v(xdut.xls_pol.inb) v(xdut.xls_pol.x1) v(xdut.xls_pol.x2) v(xdut.xls_short.a) v(xdut.xls_short.b) v(xdut.xls_short.inb)
++     v(xdut.xls_short.x1) v(xdut.xls_short.x2)
+
 *------------------------------------------------------------------ analysis
 .save v(e1) v(emid) v(vref) v(xdut.xcore.c1) v(xdut.xcore.c2)
 +     v(xdut.xcore.gst1) v(xdut.xcore.gst2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
@@ -60,6 +90,7 @@ let gst2 = v(xdut.xcore.gst2)
 let grs1 = v(xdut.xcore.grs1)
 let grs2 = v(xdut.xcore.grs2)
 write waves.raw c1 c2 gst1 gst2 grs1 grs2 v(vref) v(e1) v(emid)
+write stress.raw
 rusage time
 quit
 .endc
