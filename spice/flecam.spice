@@ -33,8 +33,8 @@ xhs1     top    e1     ghs1    ghs1b  vddh  vss        switch_bridge
 xhs2     top    e2     ghs2    ghs2b  vddh  vss        switch_bridge
 xls1     e1     ret    gls1    gls1b  vddh  vss        switch_bridge
 xls2     e2     ret    gls2    gls2b  vddh  vss        switch_bridge
-xsh1     e1     vss    gsh1    gsh1b  vddh  vss        switch_bridge
-xsh2     e2     vss    gsh2    gsh2b  vddh  vss        switch_bridge
+xsh1     e1     vss    gsh1    gsh1b  vddh  vss        switch_short
+xsh2     e2     vss    gsh2    gsh2b  vddh  vss        switch_short
 
 *------------------------------------------------------------------ wire loads
 * Estimates for a bridge placed beside the core; removed once the macro is drawn.

@@ -157,19 +157,25 @@ C {lab_pin.sym} 20 570 0 1 {name=l111 lab=r2n}
 C {lab_pin.sym} -20 600 0 0 {name=l112 lab=r}
 C {lab_pin.sym} 20 630 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 600 0 0 {name=MP12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 630 0 1 {name=l115 lab=r2a}
-C {lab_pin.sym} 240 600 0 0 {name=l116 lab=s}
-C {lab_pin.sym} 280 570 0 1 {name=l117 lab=vddh}
-C {lab_pin.sym} 280 600 0 1 {name=l118 lab=vddh}
-T {2/0.4: pull-ups, fst2 at output} 290 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=MP13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=MN15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=l115 lab=r2n}
+C {lab_pin.sym} 240 600 0 0 {name=l116 lab=rb}
+C {lab_pin.sym} 280 630 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 280 600 0 1 {name=l118 lab=vss}
+T {0.5/0.45: holds the stack node at VSS while run is low} 290 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=MP12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l119 lab=r2a}
-C {lab_pin.sym} 500 600 0 0 {name=l120 lab=r}
+C {lab_pin.sym} 500 600 0 0 {name=l120 lab=s}
 C {lab_pin.sym} 540 570 0 1 {name=l121 lab=vddh}
 C {lab_pin.sym} 540 600 0 1 {name=l122 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MP14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l123 lab=ors2}
-C {lab_pin.sym} 760 600 0 0 {name=l124 lab=fst2}
-C {lab_pin.sym} 800 570 0 1 {name=l125 lab=r2a}
+T {2/0.4: pull-ups, fst2 at output} 550 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MP13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 630 0 1 {name=l123 lab=r2a}
+C {lab_pin.sym} 760 600 0 0 {name=l124 lab=r}
+C {lab_pin.sym} 800 570 0 1 {name=l125 lab=vddh}
 C {lab_pin.sym} 800 600 0 1 {name=l126 lab=vddh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 1 {name=l127 lab=ors2}
+C {lab_pin.sym} 1020 600 0 0 {name=l128 lab=fst2}
+C {lab_pin.sym} 1060 570 0 1 {name=l129 lab=r2a}
+C {lab_pin.sym} 1060 600 0 1 {name=l130 lab=vddh}

@@ -117,27 +117,33 @@ C {lab_pin.sym} 1320 370 0 1 {name=l76 lab=o2}
 C {lab_pin.sym} 1280 400 0 0 {name=l77 lab=pd}
 C {lab_pin.sym} 1320 430 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1320 400 0 1 {name=l79 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l80 lab=f}
-C {lab_pin.sym} -20 600 0 0 {name=l81 lab=o2}
-C {lab_pin.sym} 20 570 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vdd}
-T {half of M10: replica stage, trips at o2 = e} 30 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l84 lab=f}
-C {lab_pin.sym} 240 600 0 0 {name=l85 lab=d2}
-C {lab_pin.sym} 280 630 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 280 600 0 1 {name=l87 lab=vss}
-T {half of M7} 290 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l88 lab=out}
-C {lab_pin.sym} 500 600 0 0 {name=l89 lab=f}
-C {lab_pin.sym} 540 570 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 540 600 0 1 {name=l91 lab=vdd}
-T {1.5/0.13: sharp rise into the toggle input and wire} 550 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=MNO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=l92 lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MZOD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l80 lab=o2}
+C {lab_pin.sym} -20 600 0 0 {name=l81 lab=pdb}
+C {lab_pin.sym} 20 630 0 1 {name=l82 lab=o2}
+C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vss}
+T {dummy: takes up the charge MZO leaves on o2 at wake} 30 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 630 0 1 {name=l84 lab=f}
+C {lab_pin.sym} 240 600 0 0 {name=l85 lab=o2}
+C {lab_pin.sym} 280 570 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 280 600 0 1 {name=l87 lab=vdd}
+T {half of M10: replica stage, trips at o2 = e} 290 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=M12 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l88 lab=f}
+C {lab_pin.sym} 500 600 0 0 {name=l89 lab=d2}
+C {lab_pin.sym} 540 630 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 540 600 0 1 {name=l91 lab=vss}
+T {half of M7} 550 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 630 0 1 {name=l92 lab=out}
 C {lab_pin.sym} 760 600 0 0 {name=l93 lab=f}
-C {lab_pin.sym} 800 630 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 800 600 0 1 {name=l95 lab=vss}
-T {0.4/0.13: release edge only, light load on f} 810 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 570 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 800 600 0 1 {name=l95 lab=vdd}
+T {1.5/0.13: sharp rise into the toggle input and wire} 810 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MNO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 570 0 1 {name=l96 lab=out}
+C {lab_pin.sym} 1020 600 0 0 {name=l97 lab=f}
+C {lab_pin.sym} 1060 630 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1060 600 0 1 {name=l99 lab=vss}
+T {0.4/0.13: release edge only, light load on f} 1070 530 0 0 0.2 0.2 {}

@@ -80,3 +80,9 @@ C {lab_pin.sym} 1320 170 0 1 {name=l51 lab=outb}
 C {lab_pin.sym} 1280 200 0 0 {name=l52 lab=b}
 C {lab_pin.sym} 1320 230 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l55 lab=b}
+C {lab_pin.sym} -20 400 0 0 {name=l56 lab=a}
+C {lab_pin.sym} 20 430 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l58 lab=vss}
+T {1/0.45: b low while a is high, so out stays low while VDD is down} 30 330 0 0 0.2 0.2 {}

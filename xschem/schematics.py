@@ -76,6 +76,7 @@ CELLS["comparator"] = Cell(
         lp   M9    e       e       vdd     vdd     w=1.5u     l=0.13u
         lp   M10   o2      e       vdd     vdd     w=1.5u     l=0.13u
         ln   MZO   o2      pd      vss     vss     w=0.3u     l=0.13u
+        ln   MZOD  o2      pdb     o2      vss     w=0.15u    l=0.13u    ; dummy: takes up the charge MZO leaves on o2 at wake
         lp   M11   f       o2      vdd     vdd     w=0.75u    l=0.13u    ; half of M10: replica stage, trips at o2 = e
         ln   M12   f       d2      vss     vss     w=0.6u     l=0.25u    ; half of M7
         lp   MPO   out     f       vdd     vdd     w=1.5u     l=0.13u    ; 1.5/0.13: sharp rise into the toggle input and wire
@@ -155,6 +156,7 @@ CELLS["level_shifter"] = Cell(
         hn   MN6   out     a       vss     vss     w=1u       l=0.45u
         hp   MP5   outb    b       vddh    vddh    w=2u       l=0.4u
         hn   MN7   outb    b       vss     vss     w=1u       l=0.45u
+        hn   MN8   b       a       vss     vss     w=1u       l=0.45u    ; 1/0.45: b low while a is high, so out stays low while VDD is down
     """)
 
 CELLS["level_shifter_en"] = Cell(
@@ -207,6 +209,7 @@ CELLS["bbm"] = Cell(
         hn   MN12  ors2    fst2    vss     vss     w=2u       l=0.45u    ; ors2 = !(s r + fst2), 2/0.45
         hn   MN13  ors2    s       r2n     vss     w=1u       l=0.45u
         hn   MN14  r2n     r       vss     vss     w=1u       l=0.45u
+        hn   MN15  r2n     rb      vss     vss     w=0.5u     l=0.45u    ; 0.5/0.45: holds the stack node at VSS while run is low
         hp   MP12  r2a     s       vddh    vddh    w=2u       l=0.4u     ; 2/0.4: pull-ups, fst2 at output
         hp   MP13  r2a     r       vddh    vddh    w=2u       l=0.4u
         hp   MP14  ors2    fst2    r2a     vddh    w=2u       l=0.4u
@@ -230,6 +233,14 @@ CELLS["switch_bridge"] = Cell(
     devices="""
         hn   MN1   a       gn      b       vss     w=20u      l=0.45u    ng=4 ; 20/0.45: 70 to 280 Ohm over 0 to 3 V at ss
         hp   MP1   a       gp      b       vddh    w=40u      l=0.4u     ng=8 ; 40/0.4: carries the upper rail
+    """)
+
+CELLS["switch_short"] = Cell(
+    "hv transmission gate for SH1 and SH2",
+    ports="a:io b:io gn:in gp:in vddh:io vss:io",
+    devices="""
+        hn   MN1   a       gn      b       vss     w=4u       l=0.45u    ; 4/0.45: 0.4 to 1.4 kOhm, small against the 10 kOhm electrode
+        hp   MP1   a       gp      b       vddh    w=8u       l=0.4u     ng=2 ; 8/0.4: discharges a pin left near VSTIM
     """)
 
 CELLS["switch_steer"] = Cell(
