@@ -2,14 +2,10 @@
 # ------------------------------------------------------------------------------
 # stress.py    Worst held voltage across every device
 # ------------------------------------------------------------------------------
-"""Reads the netlist of a bench run and the node voltages that it saved, and
-prints the worst voltage held for 1 ns across any two terminals of any lv and
-any hv transistor under the macro instance. Any netlist line, device or node
-that cannot be accounted for stops the check with status 1 and no figure.
-
-    python3 model/stress.py                    run folder $SIGNOFF_DIR
-    python3 model/stress.py --save-lines       the .save block for a deck
-"""
+"""Worst voltage held for 1 ns between two terminals of any lv and any hv
+transistor under the macro instance, from the run's netlist and the node
+voltages its deck saved. A netlist line, device or node that cannot be
+accounted for ends the check with status 1 and no figure."""
 
 import argparse
 import os

@@ -239,8 +239,8 @@ CELLS["switch_short"] = Cell(
     "hv transmission gate for SH1 and SH2",
     ports="a:io b:io gn:in gp:in vddh:io vss:io",
     devices="""
-        hn   MN1   a       gn      b       vss     w=4u       l=0.45u    ; 4/0.45: 0.4 to 1.4 kOhm, small against the 10 kOhm electrode
-        hp   MP1   a       gp      b       vddh    w=8u       l=0.4u     ng=2 ; 8/0.4: discharges a pin left near VSTIM
+        hn   MN1   a       gn      b       vss     w=3u       l=0.45u    ; 3/0.45: 0.5 to 2 kOhm, small against the 10 kOhm electrode
+        hp   MP1   a       gp      b       vddh    w=24u      l=0.4u     ng=4 ; 24/0.4: its gate overlap returns the charge MN1 leaves on a at opening
     """)
 
 CELLS["switch_steer"] = Cell(

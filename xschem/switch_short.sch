@@ -14,15 +14,15 @@ C {ipin.sym} -360 -80 0 0 {name=p3 lab=gn}
 C {ipin.sym} -360 -40 0 0 {name=p4 lab=gp}
 C {iopin.sym} -360 0 0 0 {name=p5 lab=vddh}
 C {iopin.sym} -360 40 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=gn}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {4/0.45: 0.4 to 1.4 kOhm, small against the 10 kOhm electrode} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MP1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3/0.45: 0.5 to 2 kOhm, small against the 10 kOhm electrode} 30 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MP1 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l11 lab=a}
 C {lab_pin.sym} 240 0 0 0 {name=l12 lab=gp}
 C {lab_pin.sym} 280 -30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 280 0 0 1 {name=l14 lab=vddh}
-T {8/0.4: discharges a pin left near VSTIM} 290 -70 0 0 0.2 0.2 {}
+T {24/0.4: its gate overlap returns the charge MN1 leaves on a at opening} 290 -70 0 0 0.2 0.2 {}
