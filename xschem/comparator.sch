@@ -33,6 +33,20 @@ T {1.5/0.13: sharp rise into
 the toggle input and wire} 1740 -200 0 0 0.2 0.2 {}
 T {0.4/0.13: release edge only,
 light load on f} 1620 320 0 0 0.2 0.2 {}
+T {sleep dummies: take back the charge that MZ1, MZ2
+and MZO leave on d1, d2 and o2 when PD falls} -460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 460 0 0 {name=MZ1D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 460 0 0 {name=ld1 lab=pdb}
+C {lab_pin.sym} -440 430 0 1 {name=ld2 lab=d1}
+C {lab_pin.sym} -440 460 0 1 {name=ld3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 460 0 0 {name=MZ2D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 460 0 0 {name=ld4 lab=pdb}
+C {lab_pin.sym} -140 430 0 1 {name=ld5 lab=d2}
+C {lab_pin.sym} -140 460 0 1 {name=ld6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 460 0 0 {name=MZOD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 460 0 0 {name=ld7 lab=pdb}
+C {lab_pin.sym} 160 430 0 1 {name=ld8 lab=o2}
+C {lab_pin.sym} 160 460 0 1 {name=ld9 lab=vss}
 C {ipin.sym} -800 -160 0 0 {name=p1 lab=inp}
 C {ipin.sym} -800 -100 0 0 {name=p2 lab=inm}
 C {opin.sym} 1840 0 0 0 {name=p3 lab=out}
@@ -260,3 +274,12 @@ N 1720 60 1720 300 {lab=vss}
 N 1680 -30 1680 0 {lab=out}
 N 1680 0 1680 30 {lab=out}
 N 1680 0 1840 0 {lab=out}
+N -440 430 -400 430 {lab=d1}
+N -400 430 -400 490 {lab=d1}
+N -400 490 -440 490 {lab=d1}
+N -140 430 -100 430 {lab=d2}
+N -100 430 -100 490 {lab=d2}
+N -100 490 -140 490 {lab=d2}
+N 160 430 200 430 {lab=o2}
+N 200 430 200 490 {lab=o2}
+N 200 490 160 490 {lab=o2}
