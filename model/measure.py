@@ -59,6 +59,8 @@ def read_raw(path):
         raise MeasureError(f"{path}: only real data is read, not {fields.get('flags')!r}")
     if count != len(names) or count < 2 or names[0] != "time":
         raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector appears twice")
     body = data[mark + len(b"Binary:\n"):]
     if len(body) != 8 * count * points:
         raise MeasureError(f"{path}: {len(body)} bytes of data, {8 * count * points} announced")

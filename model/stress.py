@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 HOLD = 1e-9        # s, shortest stress that counts
 STEP = 5e-12       # s, resampling grid of the sliding window
 INSTANCE = "xdut"  # macro instance in the bench
@@ -139,43 +141,15 @@ def walk(subcircuits, name, path, nets, devices, where, number):
 
 def read_raw(path):
     """The vectors of an ngspice binary raw file, by lower-case name without v()."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"{path}: no such file")
-    data = path.read_bytes()
-    mark = data.find(b"Binary:\n")
-    if mark < 0:
-        raise StressError(f"{path}: no binary section")
-    fields, names, listing = {}, [], False
-    for line in data[:mark].decode("ascii", errors="replace").split("\n"):
-        words = line.split()
-        if listing and len(words) >= 3 and words[0].isdigit():
-            names.append(words[1].lower())
-            continue
-        listing = line.startswith("Variables:")
-        if ":" in line and not listing:
-            key, value = line.split(":", 1)
-            fields[key.strip().lower()] = value.strip()
     try:
-        count, points = int(fields["no. variables"]), int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise StressError(f"{path}: header has no variable or point count") from None
-    if fields.get("flags") != "real" or count != len(names) or count < 2 or names[0] != "time":
-        raise StressError(f"{path}: header not understood")
-    body = data[mark + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise StressError(f"{path}: {len(body)} bytes of data, {8 * count * points} announced")
-    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise StressError(f"{path}: data not finite or time not rising")
-    waves = {}
-    for index, name in enumerate(names):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if name in waves:
-            raise StressError(f"{path}: vector {name} appears twice")
-        waves[name] = table[:, index]
-    return waves
+        waves = measure.read_raw(path)
+    except measure.MeasureError as error:
+        raise StressError(str(error)) from None
+    nodes = {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: values
+             for name, values in waves.items()}
+    if len(nodes) != len(waves):
+        raise StressError(f"{path}: a node appears twice")
+    return nodes
 
 
 # ------------------------------------------------------------------ held level

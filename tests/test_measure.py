@@ -111,6 +111,15 @@ def test_nan_in_data_fails(tmp_path):
         measure.read_raw(tmp_path / "w.raw")
 
 
+def test_vector_listed_twice_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "w.raw", {"time": time, "v(a)": time, "v(b)": 2 * time})
+    data = (tmp_path / "w.raw").read_bytes().replace(b"v(b)", b"v(a)")
+    (tmp_path / "w.raw").write_bytes(data)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "w.raw")
+
+
 def test_missing_vector_fails():
     with pytest.raises(measure.MeasureError):
         measure.vector({"time": np.zeros(2)}, "c1")
