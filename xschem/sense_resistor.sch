@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 sense_resistor.sch    Series resistance from sensed node to plate
 ------------------------------------------------------------} -320 -260 0 0 0.3 0.3 {}
-T {rppd 4 x 2.85 um, about 205 Ohm (0.7 square and two heads).
+T {rppd 4 x 2.92 um, about 210 Ohm (0.7 square and two heads).
 Sized so that the packet charge hardly moves with the electrode
 voltage at the sign-off corners. Poly rather than a MOS, because
 it stays put along the ramp and needs no gate supply.
@@ -17,4 +17,4 @@ N 30 0 200 0 {lab=c}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=s}
 C {iopin.sym} 200 0 0 0 {name=p2 lab=c}
 C {iopin.sym} 0 120 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=R1 w=4e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=R1 w=4e-6 l=2.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -20,7 +20,7 @@ T {0.3/0.13: run-low clear,
 slow is fine} 290 150 0 0 0.2 0.2 {}
 T {0.8/0.13: reset by cmp2} 410 230 0 0 0.2 0.2 {}
 T {0.5/0.13: drives the RC} 560 -60 0 0 0.2 0.2 {}
-T {rppd 0.5/38 um:
+T {rppd 0.5/44 um:
 pkt width above 2.4 ns at ff} 920 150 0 0 0.2 0.2 {}
 T {10 x 10 um:
 0.15 pF} 1160 230 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 60 -220 0 0 {name=MP6 l=0.13u w=2.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -120 0 0 {name=MP7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -10 0 0 {name=MP8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 110 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 870 240 3 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 870 240 3 0 {name=R1 w=0.5u l=44u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1080 270 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -10 0 0 {name=MP9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
