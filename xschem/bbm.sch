@@ -6,175 +6,353 @@ S {}
 E {}
 T {------------------------------------------------------------
 bbm.sch    Break-before-make gating of ST and RS
-------------------------------------------------------------} -420 -360 0 0 0.3 0.3 {}
-T {Each output closes its switch only after the driven gates} -420 -250 0 0 0.25 0.25 {}
-T {of the conflicting switches have fallen below the hv NMOS threshold.} -420 -220 0 0 0.25 0.25 {}
-C {ipin.sym} -360 -160 0 0 {name=p1 lab=s}
-C {ipin.sym} -360 -120 0 0 {name=p2 lab=sb}
-C {ipin.sym} -360 -80 0 0 {name=p3 lab=r}
-C {ipin.sym} -360 -40 0 0 {name=p4 lab=rb}
-C {ipin.sym} -360 0 0 0 {name=p5 lab=fst1}
-C {ipin.sym} -360 40 0 0 {name=p6 lab=fst2}
-C {ipin.sym} -360 80 0 0 {name=p7 lab=frs1}
-C {ipin.sym} -360 120 0 0 {name=p8 lab=frs2}
-C {opin.sym} -360 160 0 0 {name=p9 lab=ost1}
-C {opin.sym} -360 200 0 0 {name=p10 lab=ost2}
-C {opin.sym} -360 240 0 0 {name=p11 lab=ors1}
-C {opin.sym} -360 280 0 0 {name=p12 lab=ors2}
-C {iopin.sym} -360 320 0 0 {name=p13 lab=vddh}
-C {iopin.sym} -360 360 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l15 lab=ost1}
-C {lab_pin.sym} -20 0 0 0 {name=l16 lab=fst2}
-C {lab_pin.sym} 20 30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l18 lab=vss}
-T {ost1 = !(r (s + frs1) + fst2), 2/0.45} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l19 lab=ost1}
-C {lab_pin.sym} 240 0 0 0 {name=l20 lab=s}
-C {lab_pin.sym} 280 30 0 1 {name=l21 lab=o1n}
-C {lab_pin.sym} 280 0 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l23 lab=ost1}
-C {lab_pin.sym} 500 0 0 0 {name=l24 lab=frs1}
-C {lab_pin.sym} 540 30 0 1 {name=l25 lab=o1n}
-C {lab_pin.sym} 540 0 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l27 lab=o1n}
-C {lab_pin.sym} 760 0 0 0 {name=l28 lab=r}
-C {lab_pin.sym} 800 30 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 800 0 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l31 lab=o1a}
-C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=r}
-C {lab_pin.sym} 1060 -30 0 1 {name=l33 lab=vddh}
-C {lab_pin.sym} 1060 0 0 1 {name=l34 lab=vddh}
-T {2/0.4: pull-ups, fst2 at output} 1070 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l35 lab=o1b}
-C {lab_pin.sym} 1280 0 0 0 {name=l36 lab=s}
-C {lab_pin.sym} 1320 -30 0 1 {name=l37 lab=vddh}
-C {lab_pin.sym} 1320 0 0 1 {name=l38 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 1 {name=l39 lab=o1a}
-C {lab_pin.sym} 1540 0 0 0 {name=l40 lab=frs1}
-C {lab_pin.sym} 1580 -30 0 1 {name=l41 lab=o1b}
-C {lab_pin.sym} 1580 0 0 1 {name=l42 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 30 0 1 {name=l43 lab=ost1}
-C {lab_pin.sym} 1800 0 0 0 {name=l44 lab=fst2}
-C {lab_pin.sym} 1840 -30 0 1 {name=l45 lab=o1a}
-C {lab_pin.sym} 1840 0 0 1 {name=l46 lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l47 lab=ost2}
-C {lab_pin.sym} -20 200 0 0 {name=l48 lab=sb}
-C {lab_pin.sym} 20 230 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l50 lab=vss}
-T {ost2 = !(sb + rb + fst1 + frs2), 1/0.45} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 1 {name=l51 lab=ost2}
-C {lab_pin.sym} 240 200 0 0 {name=l52 lab=rb}
-C {lab_pin.sym} 280 230 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 280 200 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l55 lab=ost2}
-C {lab_pin.sym} 500 200 0 0 {name=l56 lab=fst1}
-C {lab_pin.sym} 540 230 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 540 200 0 1 {name=l58 lab=vss}
-T {2/0.45: ost2 rises only below 0.15 V on fst1} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MN8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 170 0 1 {name=l59 lab=ost2}
-C {lab_pin.sym} 760 200 0 0 {name=l60 lab=frs2}
-C {lab_pin.sym} 800 230 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 800 200 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MP5 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l63 lab=o2a}
-C {lab_pin.sym} 1020 200 0 0 {name=l64 lab=rb}
-C {lab_pin.sym} 1060 170 0 1 {name=l65 lab=vddh}
-C {lab_pin.sym} 1060 200 0 1 {name=l66 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MP6 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 1 {name=l67 lab=o2b}
-C {lab_pin.sym} 1280 200 0 0 {name=l68 lab=sb}
-C {lab_pin.sym} 1320 170 0 1 {name=l69 lab=o2a}
-C {lab_pin.sym} 1320 200 0 1 {name=l70 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 200 0 0 {name=MP7 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 230 0 1 {name=l71 lab=o2c}
-C {lab_pin.sym} 1540 200 0 0 {name=l72 lab=frs2}
-C {lab_pin.sym} 1580 170 0 1 {name=l73 lab=o2b}
-C {lab_pin.sym} 1580 200 0 1 {name=l74 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 200 0 0 {name=MP8 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 230 0 1 {name=l75 lab=ost2}
-C {lab_pin.sym} 1800 200 0 0 {name=l76 lab=fst1}
-C {lab_pin.sym} 1840 170 0 1 {name=l77 lab=o2c}
-C {lab_pin.sym} 1840 200 0 1 {name=l78 lab=vddh}
-T {3/0.4: stack of four, late inputs at output} 1850 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l79 lab=ors1}
-C {lab_pin.sym} -20 400 0 0 {name=l80 lab=sb}
-C {lab_pin.sym} 20 430 0 1 {name=l81 lab=r1n}
-C {lab_pin.sym} 20 400 0 1 {name=l82 lab=vss}
-T {ors1 = !(r (sb + fst1)), 1/0.45} 30 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 400 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 370 0 1 {name=l83 lab=ors1}
-C {lab_pin.sym} 240 400 0 0 {name=l84 lab=fst1}
-C {lab_pin.sym} 280 430 0 1 {name=l85 lab=r1n}
-C {lab_pin.sym} 280 400 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MN11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l87 lab=r1n}
-C {lab_pin.sym} 500 400 0 0 {name=l88 lab=r}
-C {lab_pin.sym} 540 430 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 540 400 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 430 0 1 {name=l91 lab=ors1}
-C {lab_pin.sym} 760 400 0 0 {name=l92 lab=r}
-C {lab_pin.sym} 800 370 0 1 {name=l93 lab=vddh}
-C {lab_pin.sym} 800 400 0 1 {name=l94 lab=vddh}
-T {2/0.4: run low closes RS1 at once} 810 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MP10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l95 lab=r1a}
-C {lab_pin.sym} 1020 400 0 0 {name=l96 lab=sb}
-C {lab_pin.sym} 1060 370 0 1 {name=l97 lab=vddh}
-C {lab_pin.sym} 1060 400 0 1 {name=l98 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MP11 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 1 {name=l99 lab=ors1}
-C {lab_pin.sym} 1280 400 0 0 {name=l100 lab=fst1}
-C {lab_pin.sym} 1320 370 0 1 {name=l101 lab=r1a}
-C {lab_pin.sym} 1320 400 0 1 {name=l102 lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 400 0 0 {name=MN12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 1 {name=l103 lab=ors2}
-C {lab_pin.sym} 1540 400 0 0 {name=l104 lab=fst2}
-C {lab_pin.sym} 1580 430 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 1580 400 0 1 {name=l106 lab=vss}
-T {ors2 = !(s r + fst2), 2/0.45} 1590 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 400 0 0 {name=MN13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 370 0 1 {name=l107 lab=ors2}
-C {lab_pin.sym} 1800 400 0 0 {name=l108 lab=s}
-C {lab_pin.sym} 1840 430 0 1 {name=l109 lab=r2n}
-C {lab_pin.sym} 1840 400 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l111 lab=r2n}
-C {lab_pin.sym} -20 600 0 0 {name=l112 lab=r}
-C {lab_pin.sym} 20 630 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=MN15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l115 lab=r2n}
-C {lab_pin.sym} 240 600 0 0 {name=l116 lab=rb}
-C {lab_pin.sym} 280 630 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 280 600 0 1 {name=l118 lab=vss}
-T {0.5/0.45: holds the stack node at VSS while run is low} 290 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=MP12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l119 lab=r2a}
-C {lab_pin.sym} 500 600 0 0 {name=l120 lab=s}
-C {lab_pin.sym} 540 570 0 1 {name=l121 lab=vddh}
-C {lab_pin.sym} 540 600 0 1 {name=l122 lab=vddh}
-T {2/0.4: pull-ups, fst2 at output} 550 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MP13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l123 lab=r2a}
-C {lab_pin.sym} 760 600 0 0 {name=l124 lab=r}
-C {lab_pin.sym} 800 570 0 1 {name=l125 lab=vddh}
-C {lab_pin.sym} 800 600 0 1 {name=l126 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=l127 lab=ors2}
-C {lab_pin.sym} 1020 600 0 0 {name=l128 lab=fst2}
-C {lab_pin.sym} 1060 570 0 1 {name=l129 lab=r2a}
-C {lab_pin.sym} 1060 600 0 1 {name=l130 lab=vddh}
+------------------------------------------------------------} -400 -920 0 0 0.3 0.3 {}
+T {Each output closes its switch only after the driven gates of the conflicting
+switches have fallen below the hv NMOS threshold.} -400 -800 0 0 0.25 0.25 {}
+T {path 1} 0 -700 0 0 0.35 0.35 {}
+T {path 2} 1500 -700 0 0 0.35 0.35 {}
+T {ost1 = !(r (s + frs1) + fst2)} 0 -600 0 0 0.25 0.25 {}
+T {ors1 = !(r (sb + fst1))} 800 -600 0 0 0.25 0.25 {}
+T {ost2 = !(sb + rb + fst1 + frs2)} 1500 -600 0 0 0.25 0.25 {}
+T {ors2 = !(s r + fst2)} 2700 -600 0 0 0.25 0.25 {}
+T {2/0.4: pull-ups,
+fst2 at output} 140 -420 0 0 0.2 0.2 {}
+T {1/0.45: logic stack} 250 255 0 0 0.2 0.2 {}
+T {2/0.45: fast
+pull-down on fst2} 560 160 0 0 0.2 0.2 {}
+T {2/0.4: run low
+closes RS1 at once} 940 -330 0 0 0.2 0.2 {}
+T {1/0.45: logic stack} 1050 255 0 0 0.2 0.2 {}
+T {3/0.4: stack of four,
+late inputs at output} 2000 -320 0 0 0.2 0.2 {}
+T {1/0.45: logic
+stack} 1600 170 0 0 0.2 0.2 {}
+T {2/0.45: ost2 rises only
+below 0.15 V on fst1} 2055 170 0 0 0.2 0.2 {}
+T {0.5/0.45: holds r2n at
+VSS while run is low} 2730 40 0 0 0.2 0.2 {}
+T {2/0.4: pull-ups,
+fst2 at output} 2840 -420 0 0 0.2 0.2 {}
+T {2/0.45: fast
+pull-down on fst2} 3220 160 0 0 0.2 0.2 {}
+T {1/0.45: logic stack} 3030 255 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -380 0 0 {name=p1 lab=s}
+C {ipin.sym} -400 -340 0 0 {name=p2 lab=sb}
+C {ipin.sym} -400 -300 0 0 {name=p3 lab=r}
+C {ipin.sym} -400 -260 0 0 {name=p4 lab=rb}
+C {ipin.sym} -400 -220 0 0 {name=p5 lab=fst1}
+C {ipin.sym} -400 -180 0 0 {name=p6 lab=fst2}
+C {ipin.sym} -400 -140 0 0 {name=p7 lab=frs1}
+C {ipin.sym} -400 -100 0 0 {name=p8 lab=frs2}
+C {opin.sym} 3560 -140 0 0 {name=p9 lab=ost1}
+C {opin.sym} 3560 -100 0 0 {name=p10 lab=ost2}
+C {opin.sym} 3560 -60 0 0 {name=p11 lab=ors1}
+C {opin.sym} 3560 -20 0 0 {name=p12 lab=ors2}
+C {iopin.sym} -400 -500 0 1 {name=p13 lab=vddh}
+C {iopin.sym} -400 300 0 1 {name=p14 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 1 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 200 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -300 0 0 {name=MP1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -300 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -200 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -100 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 1 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 100 0 1 {name=MN7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 100 0 0 {name=MN8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -400 0 0 {name=MP5 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -300 0 0 {name=MP6 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -200 0 0 {name=MP7 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -100 0 0 {name=MP8 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 1 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 200 0 0 {name=MN11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -200 0 0 {name=MP10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -100 0 0 {name=MP11 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 100 0 0 {name=MN12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 100 0 0 {name=MN13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 200 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 200 0 0 {name=MN15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -200 0 0 {name=MP12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2960 -200 0 0 {name=MP13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3140 -100 0 0 {name=MP14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 -380 0 1 {name=l1 lab=s}
+C {lab_pin.sym} -340 -340 0 1 {name=l2 lab=sb}
+C {lab_pin.sym} -340 -300 0 1 {name=l3 lab=r}
+C {lab_pin.sym} -340 -260 0 1 {name=l4 lab=rb}
+C {lab_pin.sym} -340 -220 0 1 {name=l5 lab=fst1}
+C {lab_pin.sym} -340 -180 0 1 {name=l6 lab=fst2}
+C {lab_pin.sym} -340 -140 0 1 {name=l7 lab=frs1}
+C {lab_pin.sym} -340 -100 0 1 {name=l8 lab=frs2}
+C {lab_pin.sym} 3500 -140 0 0 {name=l9 lab=ost1}
+C {lab_pin.sym} 3500 -100 0 0 {name=l10 lab=ost2}
+C {lab_pin.sym} 3500 -60 0 0 {name=l11 lab=ors1}
+C {lab_pin.sym} 3500 -20 0 0 {name=l12 lab=ors2}
+C {lab_pin.sym} 20 -300 0 0 {name=l13 lab=s}
+C {lab_pin.sym} 20 -200 0 0 {name=l14 lab=frs1}
+C {lab_pin.sym} 220 -300 0 0 {name=l15 lab=r}
+C {lab_pin.sym} 440 -100 0 0 {name=l16 lab=fst2}
+C {lab_wire.sym} 80 -250 0 0 {name=l17 lab=o1b}
+C {lab_wire.sym} 390 -150 0 0 {name=l18 lab=o1a}
+C {lab_pin.sym} 140 100 0 1 {name=l19 lab=s}
+C {lab_pin.sym} 260 100 0 0 {name=l20 lab=frs1}
+C {lab_pin.sym} 140 200 0 0 {name=l21 lab=r}
+C {lab_pin.sym} 440 100 0 0 {name=l22 lab=fst2}
+C {lab_wire.sym} 260 150 0 0 {name=l23 lab=o1n}
+C {lab_pin.sym} 600 50 0 1 {name=l24 lab=ost1}
+C {lab_pin.sym} 820 -200 0 0 {name=l25 lab=sb}
+C {lab_pin.sym} 820 -100 0 0 {name=l26 lab=fst1}
+C {lab_pin.sym} 1060 -100 0 0 {name=l27 lab=r}
+C {lab_wire.sym} 880 -150 0 0 {name=l28 lab=r1a}
+C {lab_pin.sym} 940 100 0 1 {name=l29 lab=sb}
+C {lab_pin.sym} 1060 100 0 0 {name=l30 lab=fst1}
+C {lab_pin.sym} 940 200 0 0 {name=l31 lab=r}
+C {lab_wire.sym} 1060 150 0 0 {name=l32 lab=r1n}
+C {lab_pin.sym} 1240 50 0 1 {name=l33 lab=ors1}
+C {lab_pin.sym} 1640 100 0 1 {name=l34 lab=sb}
+C {lab_pin.sym} 1760 100 0 0 {name=l35 lab=rb}
+C {lab_pin.sym} 2100 100 0 1 {name=l36 lab=fst1}
+C {lab_pin.sym} 2220 100 0 0 {name=l37 lab=frs2}
+C {lab_pin.sym} 2220 -400 0 0 {name=l38 lab=rb}
+C {lab_pin.sym} 2220 -300 0 0 {name=l39 lab=sb}
+C {lab_pin.sym} 2220 -200 0 0 {name=l40 lab=frs2}
+C {lab_pin.sym} 2220 -100 0 0 {name=l41 lab=fst1}
+C {lab_wire.sym} 2280 -350 0 0 {name=l42 lab=o2a}
+C {lab_wire.sym} 2280 -250 0 0 {name=l43 lab=o2b}
+C {lab_wire.sym} 2280 -150 0 0 {name=l44 lab=o2c}
+C {lab_pin.sym} 2400 50 0 1 {name=l45 lab=ost2}
+C {lab_pin.sym} 2720 -200 0 0 {name=l46 lab=s}
+C {lab_pin.sym} 2920 -200 0 0 {name=l47 lab=r}
+C {lab_pin.sym} 3100 -100 0 0 {name=l48 lab=fst2}
+C {lab_wire.sym} 3080 -150 0 0 {name=l49 lab=r2a}
+C {lab_pin.sym} 2920 100 0 0 {name=l50 lab=s}
+C {lab_pin.sym} 2920 200 0 0 {name=l51 lab=r}
+C {lab_pin.sym} 2720 200 0 0 {name=l52 lab=rb}
+C {lab_pin.sym} 3100 100 0 0 {name=l53 lab=fst2}
+C {lab_wire.sym} 2880 150 0 0 {name=l54 lab=r2n}
+C {lab_pin.sym} 3280 50 0 1 {name=l55 lab=ors2}
+N -400 -380 -340 -380 {lab=s}
+N -400 -340 -340 -340 {lab=sb}
+N -400 -300 -340 -300 {lab=r}
+N -400 -260 -340 -260 {lab=rb}
+N -400 -220 -340 -220 {lab=fst1}
+N -400 -180 -340 -180 {lab=fst2}
+N -400 -140 -340 -140 {lab=frs1}
+N -400 -100 -340 -100 {lab=frs2}
+N 3500 -140 3560 -140 {lab=ost1}
+N 3500 -100 3560 -100 {lab=ost2}
+N 3500 -60 3560 -60 {lab=ors1}
+N 3500 -20 3560 -20 {lab=ors2}
+N -400 -500 80 -500 {lab=vddh}
+N 80 -500 120 -500 {lab=vddh}
+N 120 -500 280 -500 {lab=vddh}
+N 280 -500 320 -500 {lab=vddh}
+N 320 -500 540 -500 {lab=vddh}
+N 540 -500 880 -500 {lab=vddh}
+N 880 -500 920 -500 {lab=vddh}
+N 920 -500 1120 -500 {lab=vddh}
+N 1120 -500 1160 -500 {lab=vddh}
+N 1160 -500 2280 -500 {lab=vddh}
+N 2280 -500 2320 -500 {lab=vddh}
+N 2320 -500 2780 -500 {lab=vddh}
+N 2780 -500 2820 -500 {lab=vddh}
+N 2820 -500 2980 -500 {lab=vddh}
+N 2980 -500 3020 -500 {lab=vddh}
+N 3020 -500 3200 -500 {lab=vddh}
+N -400 300 40 300 {lab=vss}
+N 40 300 200 300 {lab=vss}
+N 200 300 240 300 {lab=vss}
+N 240 300 360 300 {lab=vss}
+N 360 300 500 300 {lab=vss}
+N 500 300 540 300 {lab=vss}
+N 540 300 840 300 {lab=vss}
+N 840 300 1000 300 {lab=vss}
+N 1000 300 1040 300 {lab=vss}
+N 1040 300 1160 300 {lab=vss}
+N 1160 300 1540 300 {lab=vss}
+N 1540 300 1580 300 {lab=vss}
+N 1580 300 1820 300 {lab=vss}
+N 1820 300 1860 300 {lab=vss}
+N 1860 300 2000 300 {lab=vss}
+N 2000 300 2040 300 {lab=vss}
+N 2040 300 2280 300 {lab=vss}
+N 2280 300 2320 300 {lab=vss}
+N 2320 300 2780 300 {lab=vss}
+N 2780 300 2820 300 {lab=vss}
+N 2820 300 2980 300 {lab=vss}
+N 2980 300 3020 300 {lab=vss}
+N 3020 300 3160 300 {lab=vss}
+N 3160 300 3200 300 {lab=vss}
+N 80 -500 80 -330 {lab=vddh}
+N 80 -300 120 -300 {lab=vddh}
+N 80 -200 120 -200 {lab=vddh}
+N 120 -200 120 -300 {lab=vddh}
+N 120 -300 120 -500 {lab=vddh}
+N 40 -300 20 -300 {lab=s}
+N 40 -200 20 -200 {lab=frs1}
+N 80 -270 80 -250 {lab=o1b}
+N 80 -250 80 -230 {lab=o1b}
+N 80 -170 80 -150 {lab=o1a}
+N 80 -150 280 -150 {lab=o1a}
+N 280 -270 280 -150 {lab=o1a}
+N 280 -150 390 -150 {lab=o1a}
+N 390 -150 500 -150 {lab=o1a}
+N 500 -150 500 -130 {lab=o1a}
+N 280 -500 280 -330 {lab=vddh}
+N 280 -300 320 -300 {lab=vddh}
+N 320 -300 320 -500 {lab=vddh}
+N 240 -300 220 -300 {lab=r}
+N 500 -100 540 -100 {lab=vddh}
+N 540 -100 540 -500 {lab=vddh}
+N 460 -100 440 -100 {lab=fst2}
+N 500 -70 500 50 {lab=ost1}
+N 80 70 80 50 {lab=ost1}
+N 80 50 320 50 {lab=ost1}
+N 320 70 320 50 {lab=ost1}
+N 320 50 500 50 {lab=ost1}
+N 500 50 500 70 {lab=ost1}
+N 500 50 600 50 {lab=ost1}
+N 120 100 140 100 {lab=s}
+N 80 100 40 100 {lab=vss}
+N 40 100 40 300 {lab=vss}
+N 280 100 260 100 {lab=frs1}
+N 320 100 360 100 {lab=vss}
+N 360 100 360 300 {lab=vss}
+N 80 130 80 150 {lab=o1n}
+N 80 150 200 150 {lab=o1n}
+N 200 150 260 150 {lab=o1n}
+N 260 150 320 150 {lab=o1n}
+N 320 130 320 150 {lab=o1n}
+N 200 150 200 170 {lab=o1n}
+N 160 200 140 200 {lab=r}
+N 200 200 240 200 {lab=vss}
+N 240 200 240 300 {lab=vss}
+N 200 230 200 300 {lab=vss}
+N 460 100 440 100 {lab=fst2}
+N 500 100 540 100 {lab=vss}
+N 540 100 540 300 {lab=vss}
+N 500 130 500 300 {lab=vss}
+N 880 -500 880 -230 {lab=vddh}
+N 880 -200 920 -200 {lab=vddh}
+N 880 -100 920 -100 {lab=vddh}
+N 920 -100 920 -200 {lab=vddh}
+N 920 -200 920 -500 {lab=vddh}
+N 880 -170 880 -150 {lab=r1a}
+N 880 -150 880 -130 {lab=r1a}
+N 840 -200 820 -200 {lab=sb}
+N 840 -100 820 -100 {lab=fst1}
+N 880 -70 880 50 {lab=ors1}
+N 1120 -500 1120 -130 {lab=vddh}
+N 1120 -100 1160 -100 {lab=vddh}
+N 1160 -100 1160 -500 {lab=vddh}
+N 1080 -100 1060 -100 {lab=r}
+N 1120 -70 1120 50 {lab=ors1}
+N 880 70 880 50 {lab=ors1}
+N 880 50 1120 50 {lab=ors1}
+N 1120 70 1120 50 {lab=ors1}
+N 1120 50 1240 50 {lab=ors1}
+N 920 100 940 100 {lab=sb}
+N 880 100 840 100 {lab=vss}
+N 840 100 840 300 {lab=vss}
+N 1080 100 1060 100 {lab=fst1}
+N 1120 100 1160 100 {lab=vss}
+N 1160 100 1160 300 {lab=vss}
+N 880 130 880 150 {lab=r1n}
+N 880 150 1000 150 {lab=r1n}
+N 1000 150 1060 150 {lab=r1n}
+N 1060 150 1120 150 {lab=r1n}
+N 1120 130 1120 150 {lab=r1n}
+N 1000 150 1000 170 {lab=r1n}
+N 960 200 940 200 {lab=r}
+N 1000 200 1040 200 {lab=vss}
+N 1040 200 1040 300 {lab=vss}
+N 1000 230 1000 300 {lab=vss}
+N 1620 100 1640 100 {lab=sb}
+N 1580 100 1540 100 {lab=vss}
+N 1540 100 1540 300 {lab=vss}
+N 1580 130 1580 300 {lab=vss}
+N 1780 100 1760 100 {lab=rb}
+N 1820 100 1860 100 {lab=vss}
+N 1860 100 1860 300 {lab=vss}
+N 1820 130 1820 300 {lab=vss}
+N 2080 100 2100 100 {lab=fst1}
+N 2040 100 2000 100 {lab=vss}
+N 2000 100 2000 300 {lab=vss}
+N 2040 130 2040 300 {lab=vss}
+N 2240 100 2220 100 {lab=frs2}
+N 2280 100 2320 100 {lab=vss}
+N 2320 100 2320 300 {lab=vss}
+N 2280 130 2280 300 {lab=vss}
+N 1580 70 1580 50 {lab=ost2}
+N 1820 70 1820 50 {lab=ost2}
+N 2040 70 2040 50 {lab=ost2}
+N 2280 70 2280 50 {lab=ost2}
+N 1580 50 1820 50 {lab=ost2}
+N 1820 50 2040 50 {lab=ost2}
+N 2040 50 2280 50 {lab=ost2}
+N 2280 50 2400 50 {lab=ost2}
+N 2280 -500 2280 -430 {lab=vddh}
+N 2280 -370 2280 -350 {lab=o2a}
+N 2280 -350 2280 -330 {lab=o2a}
+N 2280 -270 2280 -250 {lab=o2b}
+N 2280 -250 2280 -230 {lab=o2b}
+N 2280 -170 2280 -150 {lab=o2c}
+N 2280 -150 2280 -130 {lab=o2c}
+N 2280 -70 2280 50 {lab=ost2}
+N 2280 -400 2320 -400 {lab=vddh}
+N 2280 -300 2320 -300 {lab=vddh}
+N 2280 -200 2320 -200 {lab=vddh}
+N 2280 -100 2320 -100 {lab=vddh}
+N 2320 -100 2320 -200 {lab=vddh}
+N 2320 -200 2320 -300 {lab=vddh}
+N 2320 -300 2320 -400 {lab=vddh}
+N 2320 -400 2320 -500 {lab=vddh}
+N 2240 -400 2220 -400 {lab=rb}
+N 2240 -300 2220 -300 {lab=sb}
+N 2240 -200 2220 -200 {lab=frs2}
+N 2240 -100 2220 -100 {lab=fst1}
+N 2780 -500 2780 -230 {lab=vddh}
+N 2780 -200 2820 -200 {lab=vddh}
+N 2820 -200 2820 -500 {lab=vddh}
+N 2740 -200 2720 -200 {lab=s}
+N 2980 -500 2980 -230 {lab=vddh}
+N 2980 -200 3020 -200 {lab=vddh}
+N 3020 -200 3020 -500 {lab=vddh}
+N 2940 -200 2920 -200 {lab=r}
+N 2780 -170 2780 -150 {lab=r2a}
+N 2980 -170 2980 -150 {lab=r2a}
+N 2780 -150 2980 -150 {lab=r2a}
+N 2980 -150 3080 -150 {lab=r2a}
+N 3080 -150 3160 -150 {lab=r2a}
+N 3160 -150 3160 -130 {lab=r2a}
+N 3160 -100 3200 -100 {lab=vddh}
+N 3200 -100 3200 -500 {lab=vddh}
+N 3120 -100 3100 -100 {lab=fst2}
+N 3160 -70 3160 50 {lab=ors2}
+N 2980 70 2980 50 {lab=ors2}
+N 2980 50 3160 50 {lab=ors2}
+N 3160 50 3160 70 {lab=ors2}
+N 3160 50 3280 50 {lab=ors2}
+N 2940 100 2920 100 {lab=s}
+N 2980 100 3020 100 {lab=vss}
+N 3020 100 3020 200 {lab=vss}
+N 3020 200 3020 300 {lab=vss}
+N 2980 130 2980 150 {lab=r2n}
+N 2980 150 2980 170 {lab=r2n}
+N 2940 200 2920 200 {lab=r}
+N 2980 200 3020 200 {lab=vss}
+N 2980 230 2980 300 {lab=vss}
+N 2780 170 2780 150 {lab=r2n}
+N 2780 150 2880 150 {lab=r2n}
+N 2880 150 2980 150 {lab=r2n}
+N 2740 200 2720 200 {lab=rb}
+N 2780 200 2820 200 {lab=vss}
+N 2820 200 2820 300 {lab=vss}
+N 2780 230 2780 300 {lab=vss}
+N 3120 100 3100 100 {lab=fst2}
+N 3160 100 3200 100 {lab=vss}
+N 3200 100 3200 300 {lab=vss}
+N 3160 130 3160 300 {lab=vss}
