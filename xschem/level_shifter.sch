@@ -14,10 +14,10 @@ T {10/0.45: cascode at vdd,
 x1 stays below 1.1 V} -200 -40 0 1 0.2 0.2 {}
 T {6/0.13: lv pull-down,
 full 1.08 V drive} -200 80 0 1 0.2 0.2 {}
-T {mirror of MN2 and MN3} 200 -10 0 0 0.2 0.2 {}
+T {mirror of MN2 and MN3} 150 -15 0 0 0.2 0.2 {}
 T {2/0.4 over 1/0.45: output inverters} 380 -360 0 0 0.2 0.2 {}
 T {1/0.45: holds b low while a is high,
-so out stays low while VDD is down} 300 110 0 0 0.2 0.2 {}
+so out stays low while VDD is down} 250 215 0 0 0.2 0.2 {}
 C {ipin.sym} -700 40 0 0 {name=p1 lab=in}
 C {opin.sym} 560 -70 0 0 {name=p2 lab=out}
 C {opin.sym} 860 -70 0 0 {name=p3 lab=outb}
@@ -33,10 +33,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 120 -60 0 1 {name=MN5 l=0.45u w=10u ng=2 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} -80 -200 0 1 {name=MP2 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -200 0 0 {name=MP3 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 60 0 0 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 60 0 0 {name=l20 lab=a}
-C {lab_pin.sym} 280 30 0 1 {name=l21 lab=b}
-C {lab_pin.sym} 280 90 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 140 0 1 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MP5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -79,7 +76,9 @@ N -500 200 -100 200 {lab=vss}
 N -100 200 -60 200 {lab=vss}
 N -60 200 60 200 {lab=vss}
 N 60 200 100 200 {lab=vss}
-N 100 200 420 200 {lab=vss}
+N 100 200 260 200 {lab=vss}
+N 260 200 300 200 {lab=vss}
+N 300 200 420 200 {lab=vss}
 N 420 200 460 200 {lab=vss}
 N 460 200 720 200 {lab=vss}
 N 720 200 760 200 {lab=vss}
@@ -143,4 +142,10 @@ N 720 -70 860 -70 {lab=outb}
 N 720 90 720 200 {lab=vss}
 N 720 60 760 60 {lab=vss}
 N 760 60 760 200 {lab=vss}
-N 280 60 280 90 {lab=vss}
+N 300 110 300 -110 {lab=b}
+N 300 -110 100 -110 {lab=b}
+N 380 60 380 140 {lab=a}
+N 380 140 340 140 {lab=a}
+N 300 170 300 200 {lab=vss}
+N 300 140 260 140 {lab=vss}
+N 260 140 260 200 {lab=vss}
