@@ -98,3 +98,21 @@ long-pulse: all
 
 clean:
 	rm -rf build
+
+#------------------------------------------------------------------ layout
+# Each cell is one Magic Tcl script, run headless; the .mag files of the
+# generated devices and the flat GDS land in build/layout.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(basename $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+RESISTORS  := sense_resistor
+GDS        := $(LAYOUTS:layout/%=build/layout/%.gds)
+
+.PHONY: layout
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
+	test -f $@
+	$(if $(filter $*,$(RESISTORS)),klayout -b -r layout/extblock.py -rd gds=$@)
