@@ -104,7 +104,7 @@ clean:
 # generated devices and the flat GDS land in build/layout.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
-RESISTORS  := sense_resistor
+RESISTORS  := sense_resistor clamp
 GDS        := $(LAYOUTS:layout/%=build/layout/%.gds)
 
 .PHONY: layout

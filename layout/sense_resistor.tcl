@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] common.tcl]
 layout::start sense_resistor
 
 #------------------------------------------------------------------ resistor
-# rppd 4/2.85 um with its own substrate ring, which is the vss port.
-layout::place sg13g2::rppd r1 0 0 {w 4 l 2.85 bar 0}
+# rppd 4/2.92 um with its own substrate ring, which is the vss port.
+layout::place sg13g2::rppd r1 0 0 {w 4 l 2.92 bar 0}
 
 #------------------------------------------------------------------ ports
 # Head contacts carry a via1 and a Metal2 pad, 3.86 x 0.37 um each.
