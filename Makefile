@@ -74,25 +74,28 @@ pulse: all
 	$(PYTHON) model/plot_pulse.py build/pulse doc/pulse_typical.png
 
 #------------------------------------------------------------------ recorded runs
-# Outside CI. Every run is kept in doc/crossings.txt as signoff printed it,
-# a bench that fails at a corner too.
+# Outside CI. Every run is kept in doc/ as signoff printed it, a bench that
+# fails at a corner too. make -j 5 crossings runs the corners side by side.
 CROSSINGS  := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-crossings: all
-	@mkdir -p build/crossings
-	@{ echo "Written by make crossings: signoff sim benches/records.toml on the schematic"; \
-	   for corner in $(CROSSINGS); do for bench in loop wake standby; do \
-	       echo; echo "== $$bench at $$corner"; \
-	       signoff sim benches/records.toml $$bench --corner $$corner \
-	           --out build/crossings/$$corner-$$bench -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
-	   done; done; } > doc/crossings.txt
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	{ echo "Written by make crossings: signoff sim benches/records.toml on the schematic"; \
+	  cat $^; } > doc/crossings.txt
 	@echo "wrote doc/crossings.txt"
+
+build/crossings/%.txt: all
+	@mkdir -p build/crossings
+	{ for bench in loop wake standby; do \
+	      echo; echo "== $$bench at $*"; \
+	      signoff sim benches/records.toml $$bench --corner $* --samples 0 \
+	          --out build/crossings/$*-$$bench -j 2 2>&1 || echo "signoff sim exited with $$?"; \
+	  done; } > $@
 
 # 64 packets from a precharged electrode stand in for a 4095-packet pulse.
 long-pulse: all
 	@mkdir -p build
 	@{ echo "Written by make long-pulse: signoff sim benches/records.toml on the schematic"; \
-	   signoff sim benches/records.toml pulse_precharged --corner typical --at rail=1 \
+	   signoff sim benches/records.toml pulse_precharged --corner typical --at rail=1 --samples 0 \
 	       --out build/long-pulse -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; } > doc/long_pulse.txt
 	@echo "wrote doc/long_pulse.txt"
 
