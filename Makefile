@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# Makefile    Netlists, cosim library, tests and the typical pulse
+# Makefile    Netlists, cosim library, layouts, tests and records
 #-------------------------------------------------------------------------------
 
 PDK_ROOT   ?= /opt/pdk
@@ -15,14 +15,14 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup netlists cosim test pytest pulse crossings long-pulse clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 #------------------------------------------------------------------ set-up
 # The simulators, xschem, Verilator and signoff come with the machine; a
 # missing one stops here rather than in a bench.
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice xschem verilator iverilog signoff; do \
+	@for tool in ngspice xschem verilator iverilog magic klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool not found"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
