@@ -110,7 +110,7 @@ LAYOUTS    := $(basename $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)
 RESISTORS  := sense_resistor clamp
 GDS        := $(LAYOUTS:layout/%=build/layout/%.gds)
 
-.PHONY: layout
+.PHONY: layout layout-png
 layout: $(GDS)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
@@ -119,3 +119,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
 	test -f $@
 	$(if $(filter $*,$(RESISTORS)),klayout -b -r layout/extblock.py -rd gds=$@)
+
+# The picture in the README, written from the built GDS.
+layout-png: build/layout/capacitor_array.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout_capacitor_array.png
