@@ -63,8 +63,9 @@ list in ``signoff/pending`` and is not yet made.
      - serious
      - An hv clamp on each unit-capacitor node, and sequencer aborts for
        over-rate and timeout.
-     - Clamp in the schematic. The electrode-fault bench (tests/cases) and
-       the abort cases of the sequencer testbench are pending.
+     - clamp bench with a 0 Ohm electrode at rail 1 (row ``clamp_peak``, at
+       most 1.5 V on S1 and S2) at every corner. The 1 kOhm electrode runs
+       and the abort cases of the sequencer testbench are pending.
    * - R6
      - A combinational terminal decode of the PKT counter glitches at
        multi-bit steps and reaches the clock domain unsynchronised.
@@ -80,8 +81,11 @@ list in ``signoff/pending`` and is not yet made.
      - serious
      - VDD must be up first (datasheet). The EN shifter is asymmetric and
        powers up with EN open.
-     - ``level_shifter_en`` in the schematic. The power-up run with VDDH
-       before VDD is pending.
+     - ``level_shifter_en`` in the schematic, and a keeper (MN8) in every
+       other shifter, which holds its output low while VDD is down. A scratch
+       run at fast_hot, rail 1, with VDDH 200 ns ahead of VDD drew 9.2 nA
+       from VDDH (245 uA before the keeper). The recorded power-up run is
+       pending.
    * - R8
      - In power-down the IREF source has nowhere to go, rises or clamps into
        VDD and hides up to 10 uA of leakage.
@@ -107,21 +111,19 @@ A second reading of the plan and the specification raised the two cases below.
      - Covered by
    * - S1
      - A 4095-packet pulse (9.8 nC) charges the electrode capacitor to
-       98 mV, which opposes the rail in the cathodic phase and aids it in the
-       anodic one. The current term I t_off C / (C + C_low) then differs by
-       about 26 fC a packet, about 100 pC over the pulse. The 64-packet rows
-       see only 0.03 pC of it.
+       about 100 mV, which opposes the rail in the cathodic phase and aids
+       it in the anodic one. The current term of the packet then differs
+       between the phases, about 106 fC/V of electrode voltage in the first
+       cut, and some 50 pC over the pulse. The 64-packet rows see only
+       0.03 pC of it.
      - serious for long pulses
-     - The error model must take the electrode voltage into I. A circuit
-       correction (series resistance of about t_off / C in each unit path, so
-       that the comparator leads by the delay) and a 4095-packet residual
-       row are open.
-     - The loop bench on the schematic (``signoff sim`` at typical, rail 1
-       and 0.9574, VSTIM 3.300 V and 98 mV lower, with the first-cut
-       comparator) gave 2.8546 and 2.8428 pC a packet. The 11.8 fC
-       difference gives about 48 pC over 4095 packets, growing with the
-       square of the count, so 4 pC is passed near 1,200 packets. The model
-       sweep and a long-pulse residual are pending.
+     - A sense resistor in series with each unit capacitor, between the
+       sensed node and the plate, so that the comparator trips early by
+       R C (section 3). The error model takes the electrode voltage into I.
+     - loop bench figure ``charge_slope_fc_per_v`` (row ``charge_slope``,
+       within 20 fC/V) at every corner and rail, and the precharged
+       long-pulse run (``make long-pulse``, section 4). The 4095-packet
+       residual from the model is pending.
    * - S2
      - Both phases start on path 1 and use the same packets, so a model that
        only draws path mismatch subtracts two equal sums and prints 0 pC
