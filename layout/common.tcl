@@ -113,3 +113,40 @@ proc layout::transmission_gate {wn nf gap} {
     layout::pin metal1 [expr {$px + 1.03}] [expr {$py + 0.69}] [expr {$px + 2.31}] [expr {$py + 0.85}] vddh 5
     layout::pin metal1 0.72 0.38 [expr {$widthn - 0.72}] 0.54 vss 6
 }
+
+#------------------------------------------------------------------ plain drawing
+# The switching-chain cells (driver, level_shifter, bbm, toggle) draw with
+# these at the global level and place each device by its gate centre.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {layer x1 y1 x2 y2 name index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# Places a kit device with its gate centre at x y. The NMOS keep only their
+# upper gate contacts and the PMOS only their lower ones, so the top of an
+# NMOS lies w/2 + 0.37 above its centre and a PMOS is symmetric in its well.
+proc device {generator name x y parameters} {
+    box 0 0 0 0
+    gencell sg13g2::$generator $name {*}$parameters guard 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set w [dict get $parameters w]
+    if {[string match *nmos $generator]} {
+        set dy [expr {$y2 - ($w / 2.0 + 0.37)}]
+    } else {
+        set dy [expr {($y1 + $y2) / 2.0}]
+    }
+    set dx [expr {($x1 + $x2) / 2.0}]
+    move to [expr {$x1 + $x - $dx}]um [expr {$y1 + $y - $dy}]um
+    select clear
+}

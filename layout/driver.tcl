@@ -3,44 +3,15 @@
 #-------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
 cellname rename (UNNAMED) driver
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via1   [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
-proc pin {layer x1 y1 x2 y2 name index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
-
-# Places a kit device with its gate centre at x y. The NMOS keep only their
-# upper gate contacts and the PMOS only their lower ones, so the top of an
-# NMOS lies w/2 + 0.37 above its centre and a PMOS is symmetric in its well.
-proc device {generator name x y parameters} {
-    box 0 0 0 0
-    gencell sg13g2::$generator $name {*}$parameters guard 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set w [dict get $parameters w]
-    if {[string match *nmos $generator]} {
-        set dy [expr {$y2 - ($w / 2.0 + 0.37)}]
-    } else {
-        set dy [expr {($y1 + $y2) / 2.0}]
-    }
-    set dx [expr {($x1 + $x2) / 2.0}]
-    move to [expr {$x1 + $x - $dx}]um [expr {$y1 + $y - $dy}]um
-    select clear
 }
 
 #------------------------------------------------------------------ floorplan

@@ -3,29 +3,19 @@
 #-------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
 cellname rename (UNNAMED) toggle
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc pin {layer x1 y1 x2 y2 name index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
-
 # Places a kit device with the top of an NMOS bounding box, or the bottom of
 # a PMOS one, at y. Both then have their gate contact on Metal1 between 0.07
 # and 0.23 um inside that edge, whatever their width.
-proc device {generator name x y parameters} {
+proc edge_device {generator name x y parameters} {
     box 0 0 0 0
     gencell sg13g2::$generator $name {*}$parameters guard 0 viasrc 0 viadrn 0 viagate 0
     select cell $name
@@ -90,12 +80,12 @@ set index 0
 foreach {gate pmos nmos shift line} $columns {
     set column($index) $x
     lassign $nmos name w l left right
-    device sg13_lv_nmos $name $x [expr {$yn + 0.37}] [list w $w l $l nf 1 botc 0 topc 1]
+    edge_device sg13_lv_nmos $name $x [expr {$yn + 0.37}] [list w $w l $l nf 1 botc 0 topc 1]
     set half [offset $w $l]
     set strip(n,$index,L) [list [expr {$x - $half}] $left]
     set strip(n,$index,R) [list [expr {$x + $half}] $right]
     lassign $pmos name w l left right
-    device sg13_lv_pmos $name $x [expr {$yp - 0.37}] [list w $w l $l nf 1 botc 1 topc 0]
+    edge_device sg13_lv_pmos $name $x [expr {$yp - 0.37}] [list w $w l $l nf 1 botc 1 topc 0]
     set half [offset $w $l]
     set strip(p,$index,L) [list [expr {$x - $half}] $left]
     set strip(p,$index,R) [list [expr {$x + $half}] $right]
