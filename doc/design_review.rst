@@ -136,12 +136,185 @@ A second reading of the plan and the specification raised the two cases below.
        the bridge and its drivers.
      - pending with the mc bench.
 
-3. Design failures met while building
+3. Review of the long-pulse change
+----------------------------------
+
+The sense resistor proposed for S1 was read once more by a reviewer who had no
+part in it, by hand calculation. The five findings below changed the plan
+before the resistor was placed. The runs named in the last column are those of
+section 4 and of the sign-off run of this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The plate peaks within a few mV of VREF by design, so figures taken
+       on it find no crossing, start the loop delay at the ST opening and
+       miss the gate voltage of the comparator.
+     - serious
+     - The sensed nodes S1 and S2 (ST, comparator input, clamp) are named
+       apart from the plates C1 and C2 (capacitor array, RS). Crossings and
+       clamp peaks are taken on S, charge from the electrode current, and
+       packets from the plate resets.
+     - loop, pulse and clamp benches; known-answer tests of the trip, the
+       plate-reset count and the VREF crossing on S in ``tests/test_measure.py``.
+   * - L2
+     - A poly R and a MIM C follow the passive corner while t_off follows
+       the transistors, so the charge slope changes sign between the passive
+       crossings.
+     - serious
+     - R is chosen and sized by measurement (section 4). The crossings are
+       recorded, and the error model is to bound the longest pulse within
+       4 pC where the slope is largest.
+     - row ``charge_slope`` at every corner and rail; ``doc/crossings.txt``
+       (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0). The model's bound is pending.
+   * - L3
+     - The current term was written I (t_off C / (C + C_low) - R C); during
+       the ramp the current through R is I C / C_tot.
+     - moderate
+     - Q = C (VREF + Vos) + I (C / C_tot) (t_off - R C) - Q_inj.
+     - pending with the error model and its row ``model_delivered``.
+   * - L4
+     - The compensated packet at fast_hot, rail 1, falls to about 2.2 pC and
+       6.1 ns, so nine PKT edges can fall in one clock, and an over-rate
+       limit of 8 aborts healthy phases.
+     - serious
+     - The over-rate limit is more than 12 packets per clock.
+     - pending with the sequencer aborts. The loop bench at fast_hot, rail 1,
+       shows packets 7.03 to 7.06 ns apart.
+   * - L5
+     - With a 0 Ohm electrode S jumps by I R when a path closes and was
+       estimated to reach 1.8 V before the swap.
+     - moderate
+     - The clamp sits on S.
+     - row ``clamp_peak``: 0.91 V at slow_cold to 1.28 V at fast_hot, rail 1. S stays below the clamp's onset of about
+       1.4 V at every corner, so the clamp never acts there and its speed is
+       not exercised. The estimate of 1.8 V was not reproduced.
+
+4. Repairs of the first landing
+-------------------------------
+
+The table below lists the repairs made after the review of the first landing,
+each with the run that shows it. Figures come from the sign-off run of this
+tree (``signoff run signoff/flecam.toml``, schematic) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Repair
+     - Change
+     - Run
+   * - Leaf schematics
+     - The cell-table generator and its test are retired. Every leaf .sch is
+       drawn by hand with supplies at top and bottom, signal from left to
+       right, PMOS over NMOS, matched devices placed symmetrically and the
+       reason for each size beside its device.
+     - Before any size changed, netgen (``netgen -batch lvs`` with the kit's
+       setup file) reported each of the ten cells drawn first equal to the
+       netlist of its generated cell ("Netlists match uniquely", no property
+       errors): capacitor_array, switch_bridge, switch_steer, switch_reset,
+       driver, bias, level_shifter, level_shifter_en, toggle and comparator.
+       bbm and clamp were drawn after the stress repairs and matched the
+       netlist of that moment in the same way. After the merge, netgen
+       reported all thirteen cells equal to the netlists built just before.
+   * - Long pulses
+     - A sense resistor (rppd 4 x 2.92 um, about 210 Ohm) between each
+       sensed node and its plate. It was sized from the measured charge
+       slope in three steps: 180 Ohm and 173 Ohm with the first-cut
+       comparator, then 205 Ohm and 210 Ohm after the comparator's loads were
+       enlarged (its t_off grew).
+     - Charge slope from -15.6 fC/V (typical, rail 1) to +15.5 fC/V (fast_hot, rail 0) at the sign-off corners, against about 106 fC/V before. Precharged 64-packet pulse at typical, rail 1
+       (``make long-pulse``, ``doc/long_pulse.txt``): +2.02 pC on the first
+       cut, +0.38 pC with 173 Ohm, +0.24 pC with the final resistor.
+   * - Wake-up
+     - The sequencer's default wake is 4 clocks (200 ns) against 4 ns
+       measured. The wake bench holds the comparator inputs 40 mV either
+       side of VREF, more than three sigma of offset.
+     - Row ``wake_spurious_mismatch`` (10 seeds at typical): 0 spurious
+       edges. Wake 3.15 to 3.99 ns (slow_cold).
+   * - Measurements
+     - The decks print their electrode (``electrode_ohm``,
+       ``electrode_farad``) and the post script reads it from the log.
+       Packets are counted from the plate resets. The loop delay starts at
+       the comparator's own trip, the balance of its first stage, and the
+       delay from the VREF crossing of S is printed beside it.
+     - Known-answer tests with a 4.7 kOhm, 47 nF electrode, with offsets of
+       +44 mV and -30 mV in the loop and pulse waveforms, and with missing
+       electrode lines. In the nominal runs the first stage balances
+       0.36 to 0.44 ns after S crosses VREF, so ``delay_ns`` reads that much less than
+       ``delay_vref_ns``; both have rows. Under mismatch the second stage's
+       own offset, divided by the first stage's gain of about 2, still adds
+       some ramp time to ``delay_ns`` (row ``loop_delay_mismatch``:
+       2.24 to 4.05 ns over the ten seeds).
+   * - Device stress
+     - ``model/stress.py`` reads every terminal voltage of the core and the
+       bridge in the loop bench and prints the worst voltage held for 1 ns
+       across any lv and any hv device. The causes found were mended: a
+       sleep dummy beside each pull-down switch of the comparator (MZ1D,
+       MZ2D, MZOD), a keeper in the level shifter (MN8) and in the
+       break-before-make stack (MN15), and the short switches moved to their
+       own cell (``switch_short``, 3/0.45 NMOS and 24/0.4 PMOS, whose gate
+       overlap returns the charge that the NMOS leaves on the pins).
+     - Rows ``stress_lv`` and ``stress_hv``: lv 1.085 V at slow_cold to 1.3233 V at fast_hot (toggle MP9), hv 3.049 V to 3.6104 V at fast_hot (LS2 driver MN3). At fast_hot the
+       limits equal the supplies (1.32 V and 3.6 V), so a few mV of coupling
+       held for 1 ns misses them. Both stay open with their figures.
+   * - CI time
+     - The loop bench runs with a 100 ps print step (20 ps before, which
+       also capped the internal step) and 100 ns of preamble; the pulse ends
+       after the short that follows the anodic phase; the wake is 4 clocks.
+     - The loop bench took 22 to 47 s a transient at typical, against 96 to
+       190 s before. Whole CI: @CI@.
+
+5. Corners and mismatch
+-----------------------
+
+The rows below were added for the corners and for mismatch. The crossings were
+run once outside CI (``make crossings``), with every result kept in
+``doc/crossings.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Row or run
+     - What it holds
+     - Result
+   * - ``comparator_offset``
+     - Offset of one comparator on a 0.1 mV/ns ramp, 30 seeds at typical,
+       3 sigma about the mean within 30 mV.
+     - 3 sigma from -15.2 to +15.7 mV about the mean, against 10.6 mV sigma before. The NMOS loads M3 to M8 and M12 were given four times their
+       area, and the tail went from 80 to 100 uA to keep the delay.
+   * - ``loop_delay_mismatch``
+     - Loop delay from the comparator's own trip, 10 seeds at slow_cold,
+       rail 0, at most 5 ns.
+     - 2.24 to 4.05 ns over the ten seeds.
+   * - ``pkt_width``
+     - Narrowest PKT pulse, at least 2 ns at every corner and rail.
+     - 2.37 ns at fast_hot, rail 1, to 4.71 ns at slow_cold, rail 0. The toggle's delay resistor went from 30 to 44 um.
+   * - crossings
+     - Loop, wake and standby at slow_hot, fast_cold, fast_hot_low (ff,
+       1.08 V, 3.0 V, 85 C) and the two passive crossings, both rails.
+     - Every row holds there except these, which are open items: the charge
+       slope (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0), and the stress rows at fast_cold and
+       fast_slow_passives, where VDD and VDDH equal their limits (3.640 V on
+       a break-before-make PMOS during the VDDH ramp at fast_cold). The PKT
+       pulse is 2.33 ns at its narrowest (fast_cold, rail 1).
+
+6. Design failures met while building
 -------------------------------------
 
 Each note gives the failure, its cause and the fix. The figures come from
-scratch runs of the block on its schematic at the corner named, and for the
-comparator from its own bench (``signoff sim`` of the comparator bench).
+scratch runs of the block on its schematic at the corner named, from the
+bench named (``signoff sim``), or for layouts from ``signoff run`` of a
+configuration of the cells alone.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +421,73 @@ comparator from its own bench (``signoff sim`` of the comparator bench).
      - A comment starting with the simulator's own name was read as a
        pragma and failed lint. Icarus 13 has no ``inside`` operator.
      - Reworded, and plain comparisons used.
+   * - comparator
+     - Loads of four times the area (offset 5.5 mV sigma) slowed it to
+       1.33 ns at slow_cold against the 1.4 ns row. A larger second stage
+       alone did not help (1.34 ns).
+     - The tail went from 80 to 100 uA: 1.22 ns.
+   * - comparator
+     - At power-down release o2 sat 64 mV below VSS for 1.7 ns, and d1 and
+       d2 about 18 mV, because the sleep pull-downs MZO, MZ1 and MZ2 leave
+       their channel charge on nodes that nothing drives at that moment.
+     - Sleep dummies MZOD, MZ1D and MZ2D, switched by pdb, take the charge
+       back.
+   * - level_shifter
+     - With VDDH up before VDD the shifters sat at mid-rail, drew 245 uA
+       from VDDH, and stepped when VDD rose, which pumped the
+       break-before-make PMOS stack to 4.08 V across MP8.
+     - Keeper MN8 holds b low while a is high, so the output stays low
+       without VDD: 9.2 nA from VDDH.
+   * - bbm
+     - The stack node r2n floated at -21 mV from the VDDH ramp until RUN.
+     - Keeper MN15 holds r2n at VSS while RUN is low.
+   * - bbm
+     - The outputs undershoot to -0.27 V at a swap, below -0.1 V for only
+       0.06 to 0.11 ns, because the state line and both feedback gates fall
+       together. 10 fF on each output cut it to -0.225 V but cost 0.15 ns of
+       loop delay.
+     - Not mended. It stays below the 1 ns that the stress rows count.
+   * - switch_short
+     - After SHORT opened, E2 and TOP sat 24 mV below VSS for
+       microseconds, held only through the 10 kOhm electrode, from the
+       channel charge of the 20 um NMOS.
+     - A cell of its own: 3/0.45 NMOS and 24/0.4 PMOS, whose gate overlap
+       returns about the charge that the NMOS leaves.
+   * - sense_resistor
+     - 180 Ohm over-compensated at typical, rail 1 (-10.2 fC/V), and after
+       the comparator's loads were enlarged 173 Ohm left +32 fC/V at
+       fast_hot, rail 0.
+     - 205 Ohm, then 210 Ohm for margin on both sides.
+   * - toggle
+     - After the comparator was resized the PKT pulse fell to 1.93 ns at
+       fast_hot, rail 1, against the 2 ns minimum.
+     - The delay resistor went from 30 to 38 um (2.19 ns), then to 44 um
+       (2.37 ns).
+   * - measurements
+     - At fast_hot, rail 0, the comparator's first-stage difference crossed
+       zero twice for one packet, because S falls back by I R when ST opens,
+       and the charge slope read 13,301 fC/V.
+     - A trip re-arms only after the difference falls 0.25 V below zero,
+       about half its reset level.
+   * - measurements
+     - The charge slope differs by 2 to 5 fC/V between runs with a 20 ps
+       and a 100 ps print step, or with reltol 1e-4 (-14.6 against
+       -16.4 fC/V at typical, rail 1), because 1 fC/V is only 0.1 fC of a
+       2.5 pC packet.
+     - Noted. The row's margin is kept above that.
+   * - layout
+     - Magic's serpentine rppd (snake 1) extracted as a resistor of
+       negative width, which LVS refused.
+     - Straight bars joined in series on metal (clamp, toggle).
+   * - layout
+     - Magic writes rppd without EXTBlock (111/0), so the kit's decks saw no
+       resistor. Blocks drawn 0.18 um round each bar of an array then broke
+       the EXTBlock space rule.
+     - ``layout/extblock.py`` adds the layer to the GDS and closes gaps
+       under 0.16 um. The toggle sets Magic's MASKHINTS_EXTBLOCK instead.
+   * - capacitor_array
+     - The array takes 0.032 mm2 against the plan's 0.014 mm2, because of
+       the ring of 28 full-size dummies and the bus channels. The extracted
+       array shows 107 fF between c1 and c2, the same for both paths.
+     - Not changed yet. A grounded shield between the buses would remove
+       about 32 fF of it.

@@ -15,7 +15,10 @@ biphasic pulse.
 
 The signal path is shown below. Analog blocks are transistor-level xschem
 cells; the sequencer is SystemVerilog, simulated in ngspice through d_cosim and
-Verilator.
+Verilator. Each unit capacitor sits behind a sense resistor R (rppd, about
+210 Ohm) from its sensed node S, which carries the steering switch, the
+comparator input and the clamp, so that the comparator trips early by R C and
+the packet charge hardly moves with the electrode voltage.
 
 ```
  VSTIM --[EN]-- TOP --+--[HS1]-- E1 ==(electrode)== E2 --[HS2]--+-- TOP
@@ -23,8 +26,8 @@ Verilator.
                       |          +--[LS1]--+           +--[LS2]-----+
                       |                    +--- RET ---+
                       |            [ST1]---+           +---[ST2]
-                      |     C1 (8 pF, RS1, clamp)    C2 (8 pF, RS2, clamp)
-                      |       [CMP1: C1 > VREF]        [CMP2: C2 > VREF]
+                      |     S1 --[R]-- C1 (8 pF, RS1)  S2 --[R]-- C2 (8 pF, RS2)
+                      |     S1: clamp, [CMP1: S1 > VREF]   S2: clamp, [CMP2: S2 > VREF]
   IREF, PD --> [bias] +--> comparator tails  |               |
                                         [toggle, 1.2 V] <----+   RUN
                                              |  PKT --> sequencer counter
@@ -39,41 +42,76 @@ the project's own rows over the corners typical (tt, 1.2 V, 3.3 V, 27 C),
 slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 85 C), at
 the 1.0 V rail (rail 0) and at the switch supply (rail 1). Every figure comes
 from the schematic netlists with estimated wire loads, in the run
-`signoff run signoff/flecam.toml` of 2026-12-21 on this tree. No layout is
-extracted yet, and the error model does not exist yet.
+`signoff run signoff/flecam.toml` of 2026-12-22 on this tree (the same benches
+that CI runs). The metering core is drawn leaf by leaf but its top cell is not,
+so no row is judged on an extracted netlist yet, and the error model does not
+exist yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| loop_delay | at most 5 ns | 2.74 ns | slow_cold, rail 0 | met (schematic) |
+| loop_delay | at most 5 ns | 2.58 ns | slow_cold, rail 0 | met (schematic) |
 | swap_gap | at most 1 ns | 0 ns | every corner and rail | met (schematic) |
-| residual | -4 to 4 pC | -0.024 pC | fast_hot, rail 0 | met (schematic) |
+| residual | -4 to 4 pC | -0.021 pC | fast_hot, rail 1 | met (schematic) |
 | residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | open, no error model |
-| wake_time | at most 1000 ns | 4.12 ns | slow_cold | met (schematic) |
+| wake_time | at most 1000 ns | 3.99 ns | slow_cold | met (schematic) |
 | wake_spurious | 0 | 0 | every corner | met (schematic) |
-| powerdown_current | at most 1 uA | 0.262 uA | fast_hot | met (schematic) |
-| pulsing_power | at most 1.4 mW | 0.775 mW | typical, rail 1 | met (schematic) |
+| powerdown_current | at most 1 uA | 0.452 uA | fast_hot | met (schematic) |
+| pulsing_power | at most 1.4 mW | 0.905 mW | typical, rail 1 | met (schematic) |
 | model_delivered | -3 to 3 % | not measured | | open, no error model |
 | pulse_count | 0 | 0 | typical, both rails | met (schematic) |
 | pulse_complete | 1 | 1 | every corner and rail | met (schematic) |
 | logic_bench, logic_reset | 0 | not measured | | open, not built |
 | flow_violations, flow_slack | 0, at least 0 ns | not measured | | open, not built |
-| loop_delay_stretch | at most 3 ns | 2.74 ns | slow_cold, rail 0 | met (stretch, gates nothing) |
-| residual_stretch | -1 to 1 pC | -0.024 pC | fast_hot, rail 0 | met (stretch, gates nothing) |
-| break_margin (project) | at least 0 ns | 0.216 ns | fast_hot, rail 0 | met (schematic) |
+| loop_delay_stretch | at most 3 ns | 2.58 ns | slow_cold, rail 0 | met (stretch, gates nothing) |
+| residual_stretch | -1 to 1 pC | -0.021 pC | fast_hot, rail 1 | met (stretch, gates nothing) |
+| break_margin (project) | at least 0 ns | 0.220 ns | fast_hot, rail 0 | met (schematic) |
 | terminal_overrun (project) | 0 | 0 | every corner and rail | met (schematic) |
-| comparator_delay (project) | at most 1.4 ns | 1.05 ns | slow_cold | met (schematic) |
+| charge_slope (project) | -20 to 20 fC/V | -15.6 and +15.5 fC/V | typical rail 1, fast_hot rail 0 | met (schematic) |
+| pkt_width (project) | at least 2 ns | 2.37 ns | fast_hot, rail 1 | met (schematic) |
+| loop_delay_from_vref (project) | at most 5 ns | 3.02 ns | slow_cold, rail 0 | met (schematic) |
+| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 4.05 ns | slow_cold, rail 0 | met (schematic) |
+| comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -15.2 to 15.7 mV | typical | met (schematic) |
+| wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | met (schematic) |
+| clamp_peak (project) | at most 1.5 V | 1.28 V | fast_hot, rail 1 | met (schematic) |
+| comparator_delay (project) | at most 1.4 ns | 1.23 ns | slow_cold | met (schematic) |
 | iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | met (schematic) |
+| stress_lv (project) | at most 1.32 V | 1.3233 V | fast_hot, rail 0 | open (schematic) |
+| stress_hv (project) | at most 3.6 V | 3.6104 V | fast_hot, rail 1 | open (schematic) |
 
-The residual is small because the schematic has no mismatch and both phases
-use each path equally often. Mismatch, including the comparator offset of about
-10.6 mV sigma (100 mismatch seeds of the comparator alone at typical, scratch
-runs on the schematic outside sign-off), is for the error model's Monte Carlo,
-which is not built yet.
+The loop delay is counted from the comparator's own trip (its first stage
+balancing), so that an offset cannot add ramp time to it. In the nominal runs
+this starts 0.36 to 0.44 ns after S crosses VREF, and the delay counted from
+that crossing is held by `loop_delay_from_vref`. The two stress rows miss by
+3.3 mV and 10.4 mV at fast_hot, where VDD and VDDH equal the limits, and stay
+open with their causes in `signoff/pending`. The residual is small because the
+schematic has no mismatch and both phases use each path equally often.
+
+The core configuration (`signoff run signoff/flecam_core.toml`) holds nine
+drawn leaf cells, each clean in the kit's DRC deck and matched in LVS. Their
+areas are listed below (signoff's figures). The comparator is placed but not
+yet routed, and the core's top cell is not drawn, so its loop rows are judged
+on the schematic and stay open.
+
+| Cell | Area (um2) |
+|---|---|
+| capacitor_array | 32,295 |
+| clamp | 1,949 |
+| toggle | 287 |
+| bbm | 234 |
+| level_shifter | 194 |
+| switch_reset | 84 |
+| switch_steer | 77 |
+| driver | 65 |
+| sense_resistor | 29 |
+
+The capacitor array, 2 x 16 units in common centroid with a ring of shorted
+dummies (`make layout-png`), is shown in `doc/layout_capacitor_array.png`.
+
+![capacitor array](doc/layout_capacitor_array.png)
 
 The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
 (`make pulse`, schematic). It shows 64 packets up and 64 down, no packet after
-either terminal edge and the counter back at zero, with 184.4 pC delivered in
-each phase.
+either terminal edge and the counter back at zero.
 
 ## 3. Pins
 
@@ -108,32 +146,43 @@ make setup test
 `make setup` installs the Python packages of `requirements.txt` and stops if a
 tool is missing. The project needs these tools on the machine: ngspice 45 with
 XSPICE d_cosim and its `vlnggen` script, xschem, Verilator, Icarus Verilog,
-GNU make and g++, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `make test` runs the pytest tests and then
-`signoff run` on every configuration in `signoff/`. The last line that
+Magic, KLayout, GNU make and g++, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `make test` runs the pytest tests
+and then `signoff run` on every configuration in `signoff/`. The last line that
 `signoff` prints is its verdict, and only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failed item is on the list of open
 items, `signoff/pending`, which the run prints.
+
+The sequencer's default wake-up is 4 clocks (200 ns at 20 MHz), set from the
+slowest measured wake-up of 3.99 ns (slow_cold) with a wide margin.
+
+Runs too long for CI are make targets whose output is kept in `doc/`:
+`make -j 3 crossings` runs the loop, wake and standby benches at the crossing
+corners of `benches/records.toml` (`doc/crossings.txt`), and `make long-pulse`
+runs a 64-packet pulse from an electrode precharged to its voltage after 4095
+packets (`doc/long_pulse.txt`).
 
 ## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, drawn from the cell tables of `xschem/schematics.py` |
+| xschem/ | leaf schematics, each drawn by hand and the one source of its cell |
 | spice/ | metering core, macro and sequencer wrapper as hand-written SPICE |
+| layout/ | one Magic Tcl script for each drawn leaf, and shared procedures |
 | rtl/ | sequencer and its cosimulation top |
-| benches/ | ngspice decks: loop, pulse, wake, standby, comparator |
-| model/ | waveform measurement and plot scripts |
-| tests/ | known-answer tests of the measurements (own inputs in tests/cases/) |
-| signoff/ | sign-off configuration, locked limits and open items |
-| doc/ | design review and plots |
+| benches/ | ngspice decks, and the configuration of the recorded runs |
+| model/ | waveform measurement, stress check and plot scripts |
+| tests/ | known-answer tests (own inputs in tests/cases/, planted faults in tests/faults/) |
+| signoff/ | sign-off configurations, locked limits and open items |
+| doc/ | design review, recorded runs and plots |
 
-Netlists and the cosimulation library are built by make into `build/`.
+Netlists, layouts and the cosimulation library are built by make into `build/`.
 
 ## 6. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in `signoff/pending`, which `make test` prints before the sign-off run. The main open parts are
-the error model with its Monte Carlo, the rest of the sequencer (aborts,
-testbench, reset test, OpenROAD flow), the drawn metering core, the planted
-faults and the datasheet.
+in `signoff/pending`, which `make test` prints before the sign-off run. The
+main open parts are the comparator's routing and the core's top cell with its
+extraction, the error model with its Monte Carlo, the rest of the sequencer
+(aborts, testbench, reset test, OpenROAD flow), the circuit and logic faults,
+the recorded fault and power-up runs, and the datasheet.
