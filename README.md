@@ -86,16 +86,17 @@ that crossing is held by `loop_delay_from_vref`. The two stress rows miss by
 open with their causes in `signoff/pending`. The residual is small because the
 schematic has no mismatch and both phases use each path equally often.
 
-The core configuration (`signoff run signoff/flecam_core.toml`) holds nine
-drawn leaf cells, each clean in the kit's DRC deck and matched in LVS. Their
-areas are listed below (signoff's figures). The comparator is placed but not
-yet routed, and the core's top cell is not drawn, so its loop rows are judged
-on the schematic and stay open.
+The core configuration (`signoff run signoff/flecam_core.toml`) holds the ten
+drawn leaf cells of the metering core, each clean in the kit's DRC deck and
+matched in LVS. Their areas are listed below (signoff's figures). The core's
+top cell, which places and routes them, is not drawn yet, so its loop rows are
+judged on the schematic and stay open.
 
 | Cell | Area (um2) |
 |---|---|
 | capacitor_array | 32,295 |
 | clamp | 1,949 |
+| comparator | 637 |
 | toggle | 287 |
 | bbm | 234 |
 | level_shifter | 194 |
@@ -182,7 +183,6 @@ Netlists, layouts and the cosimulation library are built by make into `build/`.
 
 Every row not met and every part of the specification not built yet is listed
 in `signoff/pending`, which `make test` prints before the sign-off run. The
-main open parts are the comparator's routing and the core's top cell with its
-extraction, the error model with its Monte Carlo, the rest of the sequencer
+main open parts are the core's top cell with its routing and extraction, the error model with its Monte Carlo, the rest of the sequencer
 (aborts, testbench, reset test, OpenROAD flow), the circuit and logic faults,
 the recorded fault and power-up runs, and the datasheet.
