@@ -271,7 +271,9 @@ named.
        also capped the internal step) and 100 ns of preamble; the pulse ends
        after the short that follows the anodic phase; the wake is 4 clocks.
      - The loop bench took 22 to 47 s a transient at typical, against 96 to
-       190 s before. Whole CI: @CI@.
+       190 s before. Whole CI (``.ci/run`` in a fresh clone): 18 min 2 s of
+       wall time on 8 cores and 49 min 45 s under ``taskset -c 0,1``, with
+       the same figures in both runs.
 
 5. Corners and mismatch
 -----------------------
@@ -307,6 +309,61 @@ run once outside CI (``make crossings``), with every result kept in
        fast_slow_passives, where VDD and VDDH equal their limits (3.640 V on
        a break-before-make PMOS during the VDDH ramp at fast_cold). The PKT
        pulse is 2.33 ns at its narrowest (fast_cold, rail 1).
+
+The charge slope with and without the sense resistor is compared below. The
+runs without it used a scratch copy of this tree in which each sense resistor
+was replaced by a 0 V source (loop bench, ``signoff sim``, schematic); the runs
+with it are the sign-off run (three corners) and ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Without, rail 0 (fC/V)
+     - Without, rail 1 (fC/V)
+     - With, rail 0 (fC/V)
+     - With, rail 1 (fC/V)
+   * - typical
+     - 141.0
+     - 127.2
+     - 5.2
+     - -15.6
+   * - slow_cold
+     - 172.4
+     - 158.3
+     - 6.4
+     - -3.8
+   * - fast_hot
+     - 125.2
+     - 109.3
+     - 15.5
+     - -13.2
+   * - slow_hot
+     - 183.5
+     - 157.6
+     - 27.0
+     - 8.8
+   * - fast_cold
+     - 113.4
+     - 100.2
+     - 2.9
+     - -29.0
+   * - fast_hot_low
+     - 140.9
+     - 113.4
+     - 29.8
+     - -9.2
+   * - slow_fast_passives
+     - 156.0
+     - 148.3
+     - 60.4
+     - 40.0
+   * - fast_slow_passives
+     - 127.4
+     - 103.7
+     - -33.6
+     - -38.9
 
 6. Design failures met while building
 -------------------------------------
