@@ -2,7 +2,6 @@
 # bbm.tcl    Break-before-make gates, one PMOS row over one NMOS row
 #-------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
@@ -204,13 +203,4 @@ pin metal1 0 9.78 $wellx 10.28 vddh $index
 pin metal1 0 0 $width 0.7 vss [incr index]
 
 #------------------------------------------------------------------ output
-file mkdir $root/build/layout
-cd $root/build/layout
-select top cell
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lindex $boxes 0]"}
-writeall force
-gds write bbm.gds
-quit -noprompt
+write_cell bbm

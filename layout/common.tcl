@@ -6,6 +6,7 @@
 # the namespace would find the procedure of the same name first.
 namespace eval layout {
     variable cell ""
+    variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
 #------------------------------------------------------------------ cell
@@ -149,4 +150,19 @@ proc device {generator name x y parameters} {
     set dx [expr {($x1 + $x2) / 2.0}]
     move to [expr {$x1 + $x - $dx}]um [expr {$y1 + $y - $dy}]um
     select clear
+}
+
+# Writes the cell and its generated subcells as .mag, and the flat GDS, in
+# build/layout, after printing what Magic's own rule check finds there.
+proc write_cell {name} {
+    file mkdir $layout::root/build/layout
+    cd $layout::root/build/layout
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lindex $boxes 0]"}
+    writeall force
+    gds write $name.gds
+    quit -noprompt
 }

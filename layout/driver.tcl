@@ -2,7 +2,6 @@
 # driver.tcl    Tapered hv inverter chain, one abutting column
 #-------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
@@ -96,13 +95,4 @@ pin metal1 0 9.85 $width 10.35 vddh 4
 pin metal1 0 0    $width 0.7   vss  5
 
 #------------------------------------------------------------------ output
-file mkdir $root/build/layout
-cd $root/build/layout
-select top cell
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lindex $boxes 0]"}
-writeall force
-gds write driver.gds
-quit -noprompt
+write_cell driver

@@ -2,7 +2,6 @@
 # level_shifter.tcl    Cross-coupled 1.2 V to VDDH shifter, mirrored halves
 #-------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
@@ -177,13 +176,4 @@ pin metal1 $left 14.58 $right 15.08 vddh 5
 pin metal1 $left 0 $right 0.6 vss 6
 
 #------------------------------------------------------------------ output
-file mkdir $root/build/layout
-cd $root/build/layout
-select top cell
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lindex $boxes 0]"}
-writeall force
-gds write level_shifter.gds
-quit -noprompt
+write_cell level_shifter

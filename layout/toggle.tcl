@@ -2,7 +2,6 @@
 # toggle.tcl    Path toggle and PKT pulse, with delay resistor and MIM
 #-------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join [file dirname [info script]] common.tcl]
 drc off
 snap internal
@@ -284,13 +283,4 @@ pin metal1 0 10.1 $wellx 10.5 vdd [incr index]
 pin metal1 0 0 $width 0.6 vss [incr index]
 
 #------------------------------------------------------------------ output
-file mkdir $root/build/layout
-cd $root/build/layout
-select top cell
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {puts "drc: $why [llength $boxes] [lindex $boxes 0]"}
-writeall force
-gds write toggle.gds
-quit -noprompt
+write_cell toggle

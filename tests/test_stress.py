@@ -14,20 +14,10 @@ CASES = ROOT / "tests" / "cases" / "stress"
 sys.path.insert(0, str(ROOT / "model"))
 
 import stress  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 
 NS = 1e-9
 TIME = np.arange(0, 40 * NS, 0.02 * NS)
-
-
-def write_raw(path, vectors, points=None, flags="real"):
-    """An ngspice binary raw file holding the given vectors, time first."""
-    names = list(vectors)
-    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
-    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
-             f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(table)}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
 def pulse(level, start, width, edge=0.02 * NS):
