@@ -75,7 +75,7 @@ pulse: all
 
 #------------------------------------------------------------------ recorded runs
 # Outside CI. Every run is kept in doc/ as signoff printed it, a bench that
-# fails at a corner too. make -j 5 crossings runs the corners side by side.
+# fails at a corner too. make -j 3 crossings runs three corners side by side.
 CROSSINGS  := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
 
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
