@@ -107,7 +107,7 @@ clean:
 # generated devices and the flat GDS land in build/layout.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
-RESISTORS  := sense_resistor clamp
+RESISTORS  := sense_resistor clamp flecam_core
 GDS        := $(LAYOUTS:layout/%=build/layout/%.gds)
 
 .PHONY: layout layout-png
@@ -119,6 +119,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
 	test -f $@
 	$(if $(filter $*,$(RESISTORS)),klayout -b -r layout/extblock.py -rd gds=$@)
+
+# The core places the leaves' .mag files, which their own scripts write.
+build/layout/flecam_core.gds: $(filter-out build/layout/flecam_core.gds,$(GDS))
 
 # The picture in the README, written from the built GDS.
 layout-png: build/layout/capacitor_array.gds
