@@ -55,9 +55,13 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 .include ../spice/flecam.spice
 
 *------------------------------------------------------------------ device stress
-* Every terminal node of the macro, for model/stress.py. Written by
-* 'python3 model/stress.py --dir RUN --save-lines' and rewritten with it when
-* a net under xdut changes, since the check fails on a node it cannot find.
+* Every terminal node of the macro, for model/stress.py, under its schematic
+* name and its name in the flat extracted core (xdut.xcore.xcmp1.d1 becomes
+* xdut.xcore.xcmp1_d1). ngspice drops the .save of a node it does not find,
+* so each run keeps the spelling of its own netlist. Written from a schematic
+* run by 'python3 model/stress.py --dir RUN --save-lines' and rewritten with
+* it when a net under xdut changes, since the check fails on a node it cannot
+* find.
 .save v(e1) v(e2) v(en) v(iref) v(pd) v(pkt)
 +     v(pol) v(run) v(short) v(vdd) v(vddh) v(vref)
 +     v(vstim) v(xdut.gen) v(xdut.genb) v(xdut.ghs1) v(xdut.ghs1b) v(xdut.ghs2)
@@ -70,53 +74,59 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 +     v(xdut.xcore.out1) v(xdut.xcore.out2) v(xdut.xcore.r) v(xdut.xcore.rb) v(xdut.xcore.s) v(xdut.xcore.s1)
 +     v(xdut.xcore.s2) v(xdut.xcore.sb) v(xdut.xcore.state) v(xdut.xcore.stateb) v(xdut.xcore.xbbm.o1a) v(xdut.xcore.xbbm.o1b)
 +     v(xdut.xcore.xbbm.o1n) v(xdut.xcore.xbbm.o2a) v(xdut.xcore.xbbm.o2b) v(xdut.xcore.xbbm.o2c) v(xdut.xcore.xbbm.r1a) v(xdut.xcore.xbbm.r1n)
-+     v(xdut.xcore.xbbm.r2a) v(xdut.xcore.xbbm.r2n) v(xdut.xcore.xclamp1.a) v(xdut.xcore.xclamp1.b) v(xdut.xcore.xclamp1.g) v(xdut.xcore.xclamp1.x)
-+     v(xdut.xcore.xclamp1.y) v(xdut.xcore.xclamp2.a) v(xdut.xcore.xclamp2.b) v(xdut.xcore.xclamp2.g) v(xdut.xcore.xclamp2.x) v(xdut.xcore.xclamp2.y)
-+     v(xdut.xcore.xcmp1.cs) v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp1.e) v(xdut.xcore.xcmp1.f) v(xdut.xcore.xcmp1.o2)
-+     v(xdut.xcore.xcmp1.pdb) v(xdut.xcore.xcmp2.cs) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2) v(xdut.xcore.xcmp2.e) v(xdut.xcore.xcmp2.f)
-+     v(xdut.xcore.xcmp2.o2) v(xdut.xcore.xcmp2.pdb) v(xdut.xcore.xdrs1.mid) v(xdut.xcore.xdrs2.mid) v(xdut.xcore.xdst1.mid) v(xdut.xcore.xdst2.mid)
-+     v(xdut.xcore.xls_run.a) v(xdut.xcore.xls_run.b) v(xdut.xcore.xls_run.inb) v(xdut.xcore.xls_run.x1) v(xdut.xcore.xls_run.x2) v(xdut.xcore.xls_state.a)
-+     v(xdut.xcore.xls_state.b) v(xdut.xcore.xls_state.inb) v(xdut.xcore.xls_state.x1) v(xdut.xcore.xls_state.x2) v(xdut.xcore.xtoggle.delay) v(xdut.xcore.xtoggle.delayb)
++     v(xdut.xcore.xbbm.r2a) v(xdut.xcore.xbbm.r2n) v(xdut.xcore.xbbm_o1a) v(xdut.xcore.xbbm_o1b) v(xdut.xcore.xbbm_o1n) v(xdut.xcore.xbbm_o2a)
++     v(xdut.xcore.xbbm_o2b) v(xdut.xcore.xbbm_o2c) v(xdut.xcore.xbbm_r1a) v(xdut.xcore.xbbm_r1n) v(xdut.xcore.xbbm_r2a) v(xdut.xcore.xbbm_r2n)
++     v(xdut.xcore.xclamp1.a) v(xdut.xcore.xclamp1.b) v(xdut.xcore.xclamp1.g) v(xdut.xcore.xclamp1.x) v(xdut.xcore.xclamp1.y) v(xdut.xcore.xclamp1_a)
++     v(xdut.xcore.xclamp1_b) v(xdut.xcore.xclamp1_g) v(xdut.xcore.xclamp1_x) v(xdut.xcore.xclamp1_y) v(xdut.xcore.xclamp2.a) v(xdut.xcore.xclamp2.b)
++     v(xdut.xcore.xclamp2.g) v(xdut.xcore.xclamp2.x) v(xdut.xcore.xclamp2.y) v(xdut.xcore.xclamp2_a) v(xdut.xcore.xclamp2_b) v(xdut.xcore.xclamp2_g)
++     v(xdut.xcore.xclamp2_x) v(xdut.xcore.xclamp2_y) v(xdut.xcore.xcmp1.cs) v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp1.e)
++     v(xdut.xcore.xcmp1.f) v(xdut.xcore.xcmp1.o2) v(xdut.xcore.xcmp1.pdb) v(xdut.xcore.xcmp1_cs) v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2)
++     v(xdut.xcore.xcmp1_e) v(xdut.xcore.xcmp1_f) v(xdut.xcore.xcmp1_o2) v(xdut.xcore.xcmp1_pdb) v(xdut.xcore.xcmp2.cs) v(xdut.xcore.xcmp2.d1)
++     v(xdut.xcore.xcmp2.d2) v(xdut.xcore.xcmp2.e) v(xdut.xcore.xcmp2.f) v(xdut.xcore.xcmp2.o2) v(xdut.xcore.xcmp2.pdb) v(xdut.xcore.xcmp2_cs)
++     v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2) v(xdut.xcore.xcmp2_e) v(xdut.xcore.xcmp2_f) v(xdut.xcore.xcmp2_o2) v(xdut.xcore.xcmp2_pdb)
++     v(xdut.xcore.xdrs1.mid) v(xdut.xcore.xdrs1_mid) v(xdut.xcore.xdrs2.mid) v(xdut.xcore.xdrs2_mid) v(xdut.xcore.xdst1.mid) v(xdut.xcore.xdst1_mid)
++     v(xdut.xcore.xdst2.mid) v(xdut.xcore.xdst2_mid) v(xdut.xcore.xls_run.a) v(xdut.xcore.xls_run.b) v(xdut.xcore.xls_run.inb) v(xdut.xcore.xls_run.x1)
++     v(xdut.xcore.xls_run.x2) v(xdut.xcore.xls_run_a) v(xdut.xcore.xls_run_b) v(xdut.xcore.xls_run_inb) v(xdut.xcore.xls_run_x1) v(xdut.xcore.xls_run_x2)
++     v(xdut.xcore.xls_state.a) v(xdut.xcore.xls_state.b) v(xdut.xcore.xls_state.inb) v(xdut.xcore.xls_state.x1) v(xdut.xcore.xls_state.x2) v(xdut.xcore.xls_state_a)
++     v(xdut.xcore.xls_state_b) v(xdut.xcore.xls_state_inb) v(xdut.xcore.xls_state_x1) v(xdut.xcore.xls_state_x2) v(xdut.xcore.xtoggle.delay) v(xdut.xcore.xtoggle.delayb)
 +     v(xdut.xcore.xtoggle.drive) v(xdut.xcore.xtoggle.equal) v(xdut.xcore.xtoggle.pk1) v(xdut.xcore.xtoggle.rc) v(xdut.xcore.xtoggle.rst1) v(xdut.xcore.xtoggle.rst2)
 +     v(xdut.xcore.xtoggle.runb) v(xdut.xcore.xtoggle.set1) v(xdut.xcore.xtoggle.setp) v(xdut.xcore.xtoggle.xn1) v(xdut.xcore.xtoggle.xn2) v(xdut.xcore.xtoggle.xp)
-+     v(xdut.xden.mid) v(xdut.xdhs1.mid) v(xdut.xdhs2.mid) v(xdut.xdls1.mid) v(xdut.xdls2.mid) v(xdut.xdsh1.mid)
-+     v(xdut.xdsh2.mid) v(xdut.xls_en.a) v(xdut.xls_en.b) v(xdut.xls_en.inb) v(xdut.xls_en.x1) v(xdut.xls_en.x2)
-+     v(xdut.xls_pol.a) v(xdut.xls_pol.b) v(xdut.xls_pol.inb) v(xdut.xls_pol.x1) v(xdut.xls_pol.x2) v(xdut.xls_short.a)
-+     v(xdut.xls_short.b) v(xdut.xls_short.inb) v(xdut.xls_short.x1) v(xdut.xls_short.x2)
++     v(xdut.xcore.xtoggle_delay) v(xdut.xcore.xtoggle_delayb) v(xdut.xcore.xtoggle_drive) v(xdut.xcore.xtoggle_equal) v(xdut.xcore.xtoggle_pk1) v(xdut.xcore.xtoggle_rc)
++     v(xdut.xcore.xtoggle_rst1) v(xdut.xcore.xtoggle_rst2) v(xdut.xcore.xtoggle_runb) v(xdut.xcore.xtoggle_set1) v(xdut.xcore.xtoggle_setp) v(xdut.xcore.xtoggle_xn1)
++     v(xdut.xcore.xtoggle_xn2) v(xdut.xcore.xtoggle_xp) v(xdut.xden.mid) v(xdut.xdhs1.mid) v(xdut.xdhs2.mid) v(xdut.xdls1.mid)
++     v(xdut.xdls2.mid) v(xdut.xdsh1.mid) v(xdut.xdsh2.mid) v(xdut.xls_en.a) v(xdut.xls_en.b) v(xdut.xls_en.inb)
++     v(xdut.xls_en.x1) v(xdut.xls_en.x2) v(xdut.xls_pol.a) v(xdut.xls_pol.b) v(xdut.xls_pol.inb) v(xdut.xls_pol.x1)
++     v(xdut.xls_pol.x2) v(xdut.xls_short.a) v(xdut.xls_short.b) v(xdut.xls_short.inb) v(xdut.xls_short.x1) v(xdut.xls_short.x2)
 
 *------------------------------------------------------------------ analysis
 .save v(vdd) v(e1) v(emid) v(vref) v(pkt)
 +     v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.c1) v(xdut.xcore.c2)
-+     v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
 +     v(xdut.xcore.gst1) v(xdut.xcore.gst2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
++     v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
++     v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2) v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2)
 .tran 100p {100n + 10 * (15n + 25n * (1 - rail))} uic
 
 *------------------------------------------------------------------ runs
-* trip1 and trip2 are the first-stage differences of the comparators, which
-* rise through zero where each comparator decides, offset included.
+* Each run writes every vector it saved and names none, because a node inside
+* a core leaf is renamed once the core is extracted and a missing vector voids
+* the run. model/measure.py forms the comparator trips (d2 - d1 of each first
+* stage) from whichever spelling is there. The second run saves only the
+* electrode and the trips, to keep its raw file small.
 .control
 echo "electrode_ohm = $&electrode_ohm"
 echo "electrode_farad = $&electrode_farad"
 echo "stim_step_v = $&stim_step_v"
 run
-let s1    = v(xdut.xcore.s1)
-let s2    = v(xdut.xcore.s2)
-let c1    = v(xdut.xcore.c1)
-let c2    = v(xdut.xcore.c2)
-let trip1 = v(xdut.xcore.xcmp1.d2) - v(xdut.xcore.xcmp1.d1)
-let trip2 = v(xdut.xcore.xcmp2.d2) - v(xdut.xcore.xcmp2.d1)
-let gst1  = v(xdut.xcore.gst1)
-let gst2  = v(xdut.xcore.gst2)
-let grs1  = v(xdut.xcore.grs1)
-let grs2  = v(xdut.xcore.grs2)
-write waves.raw s1 s2 c1 c2 trip1 trip2 gst1 gst2 grs1 grs2 v(vdd) v(vref) v(pkt) v(e1) v(emid)
-write stress.raw
+write waves.raw
 rusage time
+
 alter vstep dc = $&stim_step_v
+delete all
+save v(e1) v(emid)
+save v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
+save v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2) v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2)
 run
-let trip1 = v(xdut.xcore.xcmp1.d2) - v(xdut.xcore.xcmp1.d1)
-let trip2 = v(xdut.xcore.xcmp2.d2) - v(xdut.xcore.xcmp2.d1)
-write waves_low.raw trip1 trip2 v(e1) v(emid)
+write waves_low.raw
 rusage time
 quit
 .endc

@@ -17,6 +17,7 @@ VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
 TRIP_SLACK = 0.25      # V of first-stage difference that re-arms a trip, about half its reset level
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
 LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
+FLAT_CELL = "xdut.xcore"  # metering core, which is extracted as one flat subcircuit once drawn
 
 
 class MeasureError(Exception):
@@ -96,6 +97,28 @@ def vector(waves, name):
         if key in waves:
             return waves[key]
     raise MeasureError(f"no vector {name}")
+
+
+# ------------------------------------------------------------------ node names
+
+def flat_name(node, cell=FLAT_CELL):
+    """The name of a node once cell is extracted flat, where xdut.xcore.x1.n
+    becomes xdut.xcore.x1_n. Nodes outside the cell keep their name."""
+    node, prefix = node.lower(), cell.lower() + "."
+    if not node.startswith(prefix):
+        return node
+    return prefix + node[len(prefix):].replace(".", "_")
+
+
+def node(waves, name, cell=FLAT_CELL):
+    """Vector of a node by its schematic name or, failing that, by its name in
+    the flat extracted cell."""
+    names = list(dict.fromkeys((name.lower(), flat_name(name, cell))))
+    for candidate in names:
+        for key in (candidate, f"v({candidate})"):
+            if key in waves:
+                return waves[key]
+    raise MeasureError(f"no vector {' nor '.join(names)}")
 
 
 # ------------------------------------------------------------------ primitives
@@ -364,12 +387,40 @@ def wake_figures(waves):
 ELECTRODE = ("electrode_ohm", "electrode_farad")
 
 
+# The loop deck writes the node voltages it saved, under the names of either
+# netlist, and the figures are taken from short names.
+LOOP_NODES = {
+    "vdd":  "vdd",             "vref": "vref",            "pkt":  "pkt",
+    "e1":   "e1",              "emid": "emid",
+    "s1":   "xdut.xcore.s1",   "s2":   "xdut.xcore.s2",
+    "c1":   "xdut.xcore.c1",   "c2":   "xdut.xcore.c2",
+    "gst1": "xdut.xcore.gst1", "gst2": "xdut.xcore.gst2",
+    "grs1": "xdut.xcore.grs1", "grs2": "xdut.xcore.grs2",
+}
+TRIP_NODES = {
+    "trip1": ("xdut.xcore.xcmp1.d2", "xdut.xcore.xcmp1.d1"),
+    "trip2": ("xdut.xcore.xcmp2.d2", "xdut.xcore.xcmp2.d1"),
+}
+LOW_RAIL = ("e1", "emid", "trip1", "trip2")
+
+
+def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
+    found = {"time": vector(waves, "time")}
+    for name in names:
+        if name in TRIP_NODES:
+            plus, minus = TRIP_NODES[name]
+            found[name] = node(waves, plus) - node(waves, minus)
+        else:
+            found[name] = node(waves, LOOP_NODES[name])
+    return found
+
+
 def loop_command(folder):
     deck = log_figures(folder / "run.log", ELECTRODE + ("stim_step_v",))
-    waves = read_raw(folder / "waves.raw")
+    waves = loop_vectors(read_raw(folder / "waves.raw"))
+    lower = loop_vectors(read_raw(folder / "waves_low.raw"), LOW_RAIL)
     figures = loop_figures(waves, deck["electrode_ohm"])
-    figures["charge_slope_fc_per_v"] = charge_slope(waves, read_raw(folder / "waves_low.raw"),
-                                                    deck["electrode_ohm"], deck["stim_step_v"])
+    figures["charge_slope_fc_per_v"] = charge_slope(waves, lower, deck["electrode_ohm"], deck["stim_step_v"])
     return figures
 
 

@@ -3,9 +3,10 @@
 # stress.py    Worst held voltage across every device
 # ------------------------------------------------------------------------------
 """Worst voltage held for 1 ns between two terminals of any lv and any hv
-transistor under the macro instance, from the run's netlist and the node
-voltages its deck saved. A netlist line, device or node that cannot be
-accounted for ends the check with status 1 and no figure."""
+transistor under the macro instance, from the run's netlist (schematic, or
+with the core extracted flat) and the node voltages its deck saved. A netlist
+line, device or node that cannot be accounted for ends the check with status 1
+and no figure."""
 
 import argparse
 import os
@@ -54,8 +55,9 @@ def logical_lines(paths):
 
 
 def read_netlist(paths):
-    """Subcircuits by name as (ports, body lines), and the top-level lines."""
-    subcircuits, top, current = {}, [], None
+    """Subcircuits by name as (ports, body lines), and the top-level lines.
+    A subcircuit defined twice keeps its first definition, as in ngspice."""
+    subcircuits, top, current, body = {}, [], None, None
     for where, number, text in logical_lines(paths):
         words = text.split()
         if words[0] == ".subckt":
@@ -64,14 +66,17 @@ def read_netlist(paths):
             if len(words) < 2:
                 raise StressError(f"{where}:{number}: .subckt without a name")
             ports = [word for word in words[2:] if "=" not in word]
-            current = words[1]
-            subcircuits[current] = (ports, [])
+            current, body = words[1], []
+            if current in subcircuits:
+                print(f"stress: {where}:{number}: second definition of {current} ignored", file=sys.stderr)
+            else:
+                subcircuits[current] = (ports, body)
         elif words[0] == ".ends":
             if current is None:
                 raise StressError(f"{where}:{number}: .ends without .subckt")
             current = None
         elif current is not None:
-            subcircuits[current][1].append((where, number, words))
+            body.append((where, number, words))
         else:
             top.append((where, number, words))
     if current is not None:
@@ -178,7 +183,7 @@ def held(time, difference, hold=HOLD, step=STEP):
     return float(minimum[best]), float(grid[best])
 
 
-def worst(devices, waves):
+def worst(devices, waves, cell=measure.FLAT_CELL):
     """Worst (level, device, pair, start) of each kind."""
     time = waves.get("time")
     if time is None:
@@ -187,9 +192,10 @@ def worst(devices, waves):
     def voltage(node):
         if node == "0":
             return np.zeros_like(time)
-        if node not in waves:
-            raise StressError(f"node {node} is not in the raw file")
-        return waves[node]
+        try:
+            return measure.node(waves, node, cell)
+        except measure.MeasureError as error:
+            raise StressError(f"{error} in the raw file") from None
 
     levels, result = {}, {}
     for path, model, terminals in devices:
@@ -211,8 +217,11 @@ def worst(devices, waves):
 
 # ------------------------------------------------------------------ command line
 
-def save_lines(devices, per_line=6):
-    nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node != "0"})
+def save_lines(devices, cell=measure.FLAT_CELL, per_line=6):
+    """The .save block of every device node, under its schematic name and its
+    name in the flat extracted cell. ngspice ignores the one it does not find."""
+    nodes = {node for _, _, terminals in devices for node in terminals.values() if node != "0"}
+    nodes = sorted(nodes | {measure.flat_name(node, cell) for node in nodes})
     lines = []
     for index in range(0, len(nodes), per_line):
         lead = ".save" if index == 0 else "+    "
@@ -223,20 +232,24 @@ def save_lines(devices, per_line=6):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="worst held voltage across the devices of one bench run")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", nargs="+", help="netlist files (default: run.sp and cells.spice of the run)")
-    parser.add_argument("--raw", help="raw file (default: stress.raw of the run)")
+    parser.add_argument("--netlist", nargs="+", help="netlist files (default: cells.spice and run.sp of the run)")
+    parser.add_argument("--raw", help="raw file (default: waves.raw of the run)")
     parser.add_argument("--instance", default=INSTANCE)
+    parser.add_argument("--flat", default=measure.FLAT_CELL, help="instance path of the cell that may be extracted flat")
     parser.add_argument("--save-lines", action="store_true", help="print the .save block of the device nodes")
     arguments = parser.parse_args(argv)
 
+    # cells.spice, which holds every extracted cell, is included at the top of
+    # run.sp. It is read first so that its definition of a subcircuit wins, as
+    # in ngspice.
     folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", "."))
-    netlist = arguments.netlist or [folder / "run.sp", folder / "cells.spice"]
+    netlist = arguments.netlist or [folder / "cells.spice", folder / "run.sp"]
     try:
         devices = flatten(*read_netlist(netlist), root=arguments.instance)
         if arguments.save_lines:
-            print("\n".join(save_lines(devices)))
+            print("\n".join(save_lines(devices, arguments.flat)))
             return 0
-        result = worst(devices, read_raw(arguments.raw or folder / "stress.raw"))
+        result = worst(devices, read_raw(arguments.raw or folder / "waves.raw"), arguments.flat)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -115,6 +115,44 @@ def test_missing_vector_fails():
         measure.vector({"time": np.zeros(2)}, "c1")
 
 
+# ------------------------------------------------------------------ node names
+
+def test_flat_name_joins_the_path_below_the_core():
+    assert measure.flat_name("xdut.xcore.xcmp1.d1") == "xdut.xcore.xcmp1_d1"
+    assert measure.flat_name("XDUT.XCORE.XA.XB.N") == "xdut.xcore.xa_xb_n"
+    assert measure.flat_name("xdut.xcore.s1") == "xdut.xcore.s1"
+    assert measure.flat_name("xdut.xls_en.a") == "xdut.xls_en.a"
+    assert measure.flat_name("xdut.xcorex.y.n") == "xdut.xcorex.y.n"
+
+
+def test_node_found_by_its_schematic_name():
+    waves = {"time": np.zeros(3), "v(xdut.xcore.xcmp1.d1)": np.arange(3.0)}
+    assert np.array_equal(measure.node(waves, "xdut.xcore.xcmp1.d1"), [0, 1, 2])
+
+
+def test_node_found_by_its_flat_name():
+    waves = {"time": np.zeros(3), "v(xdut.xcore.xcmp1_d1)": np.arange(3.0)}
+    assert np.array_equal(measure.node(waves, "xdut.xcore.xcmp1.d1"), [0, 1, 2])
+    assert np.array_equal(measure.node(waves, "xdut.xcore.xcmp1_d1"), [0, 1, 2])
+
+
+def test_node_takes_the_schematic_name_first():
+    waves = {"v(xdut.xcore.xcmp1_d1)": np.zeros(3), "v(xdut.xcore.xcmp1.d1)": np.ones(3)}
+    assert np.array_equal(measure.node(waves, "xdut.xcore.xcmp1.d1"), [1, 1, 1])
+
+
+def test_node_in_neither_spelling_fails():
+    waves = {"time": np.zeros(3), "v(xdut.xcore.xcmp2.d1)": np.zeros(3), "v(xdut.xcore.xcmp1_d2)": np.zeros(3)}
+    with pytest.raises(measure.MeasureError, match=r"xdut\.xcore\.xcmp1\.d1 nor xdut\.xcore\.xcmp1_d1"):
+        measure.node(waves, "xdut.xcore.xcmp1.d1")
+
+
+def test_flat_name_of_another_cell_is_not_tried():
+    waves = {"v(xdut.xls_en_a)": np.zeros(3)}
+    with pytest.raises(measure.MeasureError):
+        measure.node(waves, "xdut.xls_en.a")
+
+
 # ------------------------------------------------------------------ deck values
 
 def test_log_figures_read_the_deck_values(tmp_path):
@@ -425,6 +463,50 @@ def test_command_fails_without_electrode_values(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+def loop_raw(waves, flat, names=None):
+    """The vectors of loop_waves under the names that the loop deck saves,
+    with each trip split between the two first-stage drains."""
+    raw = {"time": waves["time"]}
+    for short in names or measure.LOOP_NODES:
+        if short in measure.LOOP_NODES:
+            raw[f"v({measure.LOOP_NODES[short]})"] = waves[short]
+    for path, (plus, minus) in enumerate(measure.TRIP_NODES.values(), 1):
+        plus, minus = (measure.flat_name(plus), measure.flat_name(minus)) if flat else (plus, minus)
+        raw[f"v({plus})"] = 0.6 + 0.5 * waves[f"trip{path}"]
+        raw[f"v({minus})"] = 0.6 - 0.5 * waves[f"trip{path}"]
+    return raw
+
+
+def write_loop_run(folder, flat):
+    write_raw(folder / "waves.raw", loop_raw(loop_waves([2.0 * NS] * 10, current_level=1.02e-4), flat))
+    write_raw(folder / "waves_low.raw", loop_raw(loop_waves([2.0 * NS] * 10), flat, ("e1", "emid")))
+    (folder / "run.log").write_text("electrode_ohm = 10000\nelectrode_farad = 1e-07\nstim_step_v = 0.1\n")
+
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_loop_command_reads_either_netlist(tmp_path, flat):
+    write_loop_run(tmp_path, flat)
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "loop", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert printed["delay_ns"] == pytest.approx(2.0, abs=0.02)
+    assert printed["charge_pc"] == pytest.approx(1.02e-4 * 20 * NS * 1e12, rel=0.01)
+    assert printed["charge_slope_fc_per_v"] == pytest.approx(400.0, rel=0.01)
+
+
+def test_loop_command_without_a_trip_node_fails(tmp_path):
+    write_loop_run(tmp_path, flat=True)
+    waves = measure.read_raw(tmp_path / "waves_low.raw")
+    del waves["v(xdut.xcore.xcmp2_d1)"]
+    write_raw(tmp_path / "waves_low.raw", waves)
+    done = subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "loop", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "xcmp2_d1" in done.stderr
 
 
 def test_command_fails_without_raw(tmp_path):

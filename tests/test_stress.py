@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"
 sys.path.insert(0, str(ROOT / "model"))
 
+import flat_netlist  # noqa: E402
 import stress  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 
@@ -32,10 +33,27 @@ def quiet_waves():
             "xdut.b": zero, "v(xdut.xinner.n)": zero, "xdut.xinner.e": zero}
 
 
-def run(tmp_path, waves, netlist="macro.sp"):
+def flat_waves(waves):
+    """The same node voltages under their names in macro_flat.sp."""
+    return {name.replace("xinner.", "xinner_"): values for name, values in waves.items()}
+
+
+def known_waves():
+    waves = quiet_waves()
+    waves["xdut.a"] = pulse(1.3, 5 * NS, 2 * NS)
+    waves["v(xdut.xinner.n)"] = -pulse(3.1, 20 * NS, 3 * NS)
+    waves["v(in)"] = 1.0 + pulse(2.0, 30 * NS, 0.9 * NS, edge=0.001 * NS)
+    return waves
+
+
+KNOWN = {"stress_lv_v": 1.3, "stress_hv_v": 3.1}
+
+
+def run(tmp_path, waves, netlist="macro.sp", flat=None):
     write_raw(tmp_path / "stress.raw", waves)
+    options = ["--flat", flat] if flat else []
     return subprocess.run([sys.executable, str(ROOT / "model/stress.py"), "--netlist", str(CASES / netlist),
-                           "--raw", str(tmp_path / "stress.raw")], capture_output=True, text=True)
+                           "--raw", str(tmp_path / "stress.raw"), *options], capture_output=True, text=True)
 
 
 def figures(done):
@@ -103,12 +121,7 @@ def test_garbled_line_fails(tmp_path, line):
 # ------------------------------------------------------------------ command line
 
 def test_known_answer(tmp_path):
-    waves = quiet_waves()
-    waves["xdut.a"] = pulse(1.3, 5 * NS, 2 * NS)
-    waves["v(xdut.xinner.n)"] = -pulse(3.1, 20 * NS, 3 * NS)
-    waves["v(in)"] = 1.0 + pulse(2.0, 30 * NS, 0.9 * NS, edge=0.001 * NS)
-    found = figures(run(tmp_path, waves))
-    assert found == pytest.approx({"stress_lv_v": 1.3, "stress_hv_v": 3.1}, abs=0.01)
+    assert figures(run(tmp_path, known_waves())) == pytest.approx(KNOWN, abs=0.01)
 
 
 @pytest.mark.parametrize("first_is_worse", [True, False])
@@ -166,3 +179,80 @@ def test_vector_listed_twice_fails(tmp_path):
     (tmp_path / "stress.raw").write_bytes(data)
     with pytest.raises(stress.StressError):
         stress.read_raw(tmp_path / "stress.raw")
+
+
+# ------------------------------------------------------------------ flat extracted cell
+
+def test_flat_subcircuit_resolves_ports_and_ground():
+    devices = stress.flatten(*stress.read_netlist([CASES / "macro_flat.sp"]))
+    found = {path: (model, terminals) for path, model, terminals in devices}
+    assert list(found) == ["xdut.x1", "xdut.x2", "xdut.x3", "xdut.x4"]
+    assert found["xdut.x1"] == ("sg13_lv_nmos", {"d": "xdut.a", "g": "in", "s": "0", "b": "0"})
+    assert found["xdut.x3"] == ("sg13_hv_nmos", {"d": "xdut.b", "g": "xdut.xinner_n", "s": "0", "b": "0"})
+    assert found["xdut.x4"][1] == {"d": "vddh", "g": "xdut.xinner_e", "s": "vddh", "b": "vddh"}
+
+
+def test_flat_subcircuit_known_answer(tmp_path):
+    found = figures(run(tmp_path, flat_waves(known_waves()), "macro_flat.sp"))
+    assert found == pytest.approx(KNOWN, abs=0.01)
+
+
+def test_schematic_netlist_finds_flat_node_names(tmp_path):
+    found = figures(run(tmp_path, flat_waves(known_waves()), "macro.sp", flat="xdut"))
+    assert found == pytest.approx(KNOWN, abs=0.01)
+
+
+def test_node_in_neither_spelling_fails(tmp_path):
+    waves = flat_waves(quiet_waves())
+    del waves["v(xdut.xinner_n)"]
+    done = run(tmp_path, waves, "macro.sp", flat="xdut")
+    assert done.returncode != 0
+    assert "stress_" not in done.stdout
+    assert "xdut.xinner.n" in done.stderr and "xdut.xinner_n" in done.stderr
+
+
+def test_flat_names_belong_to_the_flat_cell_alone(tmp_path):
+    done = run(tmp_path, flat_waves(quiet_waves()), "macro.sp")
+    assert done.returncode != 0
+    assert "stress_" not in done.stdout
+
+
+def test_save_lines_hold_both_spellings():
+    devices = stress.flatten(*stress.read_netlist([CASES / "macro.sp"]))
+    nodes = " ".join(stress.save_lines(devices, "xdut")).split()
+    for node in ("xdut.xinner.n", "xdut.xinner_n", "xdut.xinner.e", "xdut.xinner_e", "xdut.a", "in"):
+        assert nodes.count(f"v({node})") == 1
+
+
+@pytest.mark.parametrize("cells_first", [True, False])
+def test_first_definition_wins(tmp_path, cells_first):
+    # cells.spice holds the extracted macro, and run.sp its own schematic copy
+    (tmp_path / "cells.spice").write_text((CASES / "macro_flat.sp").read_text())
+    (tmp_path / "run.sp").write_text((CASES / "macro.sp").read_text())
+    write_raw(tmp_path / "waves.raw", flat_waves(known_waves()))
+    netlist = ["cells.spice", "run.sp"] if cells_first else ["run.sp", "cells.spice"]
+    done = subprocess.run([sys.executable, str(ROOT / "model/stress.py"), "--dir", str(tmp_path),
+                           "--netlist", *(str(tmp_path / name) for name in netlist)], capture_output=True, text=True)
+    if cells_first:
+        assert figures(done) == pytest.approx(KNOWN, abs=0.01)
+        assert "second definition of macro" in done.stderr
+    else:
+        assert done.returncode != 0
+
+
+def test_run_folder_reads_cells_first(tmp_path):
+    (tmp_path / "cells.spice").write_text((CASES / "macro_flat.sp").read_text())
+    (tmp_path / "run.sp").write_text((CASES / "macro.sp").read_text())
+    write_raw(tmp_path / "waves.raw", flat_waves(known_waves()))
+    done = subprocess.run([sys.executable, str(ROOT / "model/stress.py"), "--dir", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert figures(done) == pytest.approx(KNOWN, abs=0.01)
+
+
+def test_flat_stand_in_matches_the_hand_written_case(tmp_path):
+    cells = flat_netlist.subcircuits([CASES / "macro.sp"])
+    text = (CASES / "macro.sp").read_text().split(".subckt")[0] + "\n".join(flat_netlist.flatten(cells, "macro"))
+    (tmp_path / "stand_in.sp").write_text(text + "\n.end\n")
+    built = stress.flatten(*stress.read_netlist([tmp_path / "stand_in.sp"]))
+    written = stress.flatten(*stress.read_netlist([CASES / "macro_flat.sp"]))
+    assert built == written

@@ -105,6 +105,17 @@ judged on the schematic and stay open.
 | driver | 65 |
 | sense_resistor | 29 |
 
+Once the core is drawn, `signoff extract` writes it as one flat subcircuit in
+which a net x1/n of the schematic is named x1_n, so that the node
+`xdut.xcore.xcmp1.d1` of a schematic run becomes `xdut.xcore.xcmp1_d1`. The
+loop bench saves every node inside a core leaf under both names, and
+`model/measure.py` and `model/stress.py` take the schematic name where it
+exists and the flat one otherwise. A node found under neither fails the run.
+The other benches probe no node inside a core leaf. A flat stand-in of the
+core, written from the schematic netlists by `tests/flat_netlist.py`, gave the
+same loop figures as the schematic at typical on both rails. The drawn core
+itself has not been run.
+
 The capacitor array, 2 x 16 units in common centroid with a ring of shorted
 dummies (`make layout-png`), is shown in `doc/layout_capacitor_array.png`.
 
