@@ -21,7 +21,7 @@ set vss_rail {-11.4 -10.8}
 
 set pitch 0.6
 set index 0
-foreach net {inp inm cs ibias d1 d2 pd pdb e o2 f out} {
+foreach net {inp inm cs ibias d1 f pd d2 o2 pdb e out} {
     set bar($net) [expr {-$pitch * $index}]
     incr index
 }
