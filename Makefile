@@ -124,5 +124,5 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 build/layout/flecam_core.gds: $(filter-out build/layout/flecam_core.gds,$(GDS))
 
 # The picture in the README, written from the built GDS.
-layout-png: build/layout/capacitor_array.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout_capacitor_array.png
+layout-png: build/layout/flecam_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout_flecam_core.png
