@@ -548,3 +548,39 @@ configuration of the cells alone.
        array shows 107 fF between c1 and c2, the same for both paths.
      - Not changed yet. A grounded shield between the buses would remove
        about 32 fF of it.
+   * - toggle
+     - The delay node of the PKT pulse sat 3.3 mV below VSS for 1 ns at
+       fast_hot (row ``stress_lv``, 1.3233 V across MP9, loop bench at
+       fast_hot, rail 0, ``signoff sim``). While rc falls, the Miller
+       capacitance of MP9 and MN9 carries about 0.3 uA into delay, and the
+       0.15/0.5 MN9 holds it through some 14 kOhm, so the offset lasts as
+       long as the slope of rc.
+     - Not mended. MN9 at 0.15/0.13 left 0.26 mV but lowered the
+       receiver's threshold, and the PKT pulse fell to 2.09 ns at fast_hot,
+       rail 1 (1.78 ns with MP9 at 1/0.13 as well). The next sources, about
+       0.1 to 0.36 mV on comparator pdb, delayb and stateb, would still
+       fail the row, whose limit is VDD itself. The attempts are listed in
+       ``signoff/pending``.
+   * - driver, switch_bridge
+     - When EN closes at rail 1, gls2b rose 42 mV above VDDH and stayed
+       10.4 mV above it 1 ns later (row ``stress_hv``, 3.6104 V across the
+       LS2 driver's MN3, loop bench at fast_hot, rail 1). The overlap of the
+       40 um LS2 PMOS couples the step of E2 into a gate held by the 3/0.4
+       output PMOS of the driver. The gates of the on NMOS switches follow
+       their channels in the same way (ghs2 3.9 mV, gls1 1.3 mV, gst1
+       0.5 mV during the metering ramp).
+     - Not mended. An outb stage (MP3, MN3) of 10/0.4 over 4/0.45 left 1.8 mV on
+       gls2b and does not fit the drawn driver. Cross-coupled 4/0.4 hv PMOS
+       holders at each bridge switch left 4.6 mV. A rerun with reltol 1e-4
+       gave 3.6103 V, so the excursions come from the circuit and not from
+       the solver.
+   * - bbm
+     - During the VDDH ramp every gate of the ost2 and ors1 PMOS stacks is
+       high, so their inner nodes float. At fast_cold, rail 1, o2c stayed
+       40 mV above VDDH from the end of the ramp until RUN (3.6403 V across
+       MP8, loop bench of ``benches/records.toml``), and r1a 214 mV.
+     - Not mended in the drawn cell. In the schematic, 0.5/0.4 hv PMOS
+       keepers gated by r on o2a, o2b, o2c and r1a gave 3.6056 V at
+       fast_cold, rail 1, with the break margin unchanged (0.191 ns), the
+       rest being the bridge gates above. The four devices do not fit the
+       outline of the drawn bbm.
