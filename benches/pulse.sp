@@ -53,16 +53,19 @@ xdut     e1 e2 vstim iref vref pd run en pol short pkt vdd vddh 0   flecam
 .include ../spice/flecam_seq.spice
 
 *------------------------------------------------------------------ analysis
-* The run ends after the short that follows the anodic phase: 64 packets a
-* phase at up to 12 ns (rail 1) or 40 ns (rail 0), plus wake and drains.
+* The stop time allows for 64 packets a phase at up to 12 ns (rail 1) or
+* 40 ns (rail 0), plus wake and drains.
 .save v(vdd) v(vddh) v(vstim_source) v(vref) v(en) v(short) v(e1) v(e2) v(emid)
 +     v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
-+     i(vdd) i(vddh) i(vstim)
++     i(vdd) i(vddh) i(vstim) v(done)
 +     v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 +     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-.tran 50p {1.2u + 128 * (12n + 28n * (1 - rail))} uic
+.tran 100p {1.2u + 128 * (12n + 28n * (1 - rail))} uic
 
 .control
+* The run stops when the sequencer reports the pulse done, after the
+* final short; the .tran end only bounds a run that never gets there.
+stop when v(done) > 0.6
 echo "electrode_ohm = $&electrode_ohm"
 echo "electrode_farad = $&electrode_farad"
 run
