@@ -542,6 +542,26 @@ configuration of the cells alone.
        the EXTBlock space rule.
      - ``layout/extblock.py`` adds the layer to the GDS and closes gaps
        under 0.16 um. The toggle sets Magic's MASKHINTS_EXTBLOCK instead.
+   * - comparator layout
+     - On the extracted core the loop ran far slower than on the schematic
+       (typical, rail 0: t_off 2.36 ns and a charge slope of 56 fC/V). The
+       second stage's NMOS sat 10 to 16 um left of their PMOS, so o2, e and
+       f ran as 16 um Metal3 bars beside each other and beside pd and pdb,
+       with 10.7, 8.9 and 8.1 fF of wiring. At fast_hot, rail 0, pd pulled
+       d2 below VSS through 3 fF at power-down release and held 1.41 V
+       across M7 for 1 ns.
+     - The second stage's NMOS moved onto a gate line of their own under
+       their PMOS, with each column's drains on one Metal2 line, e joined on
+       Metal1 along the PMOS gate line, MZO and MZOD hung on o2's line, and
+       d2 three tracks from pd. Wiring fell to 3.2 fF on o2, 2.6 fF on e and
+       f, and t_off to 1.85 ns, 2.42 ns and 1.65 ns at typical, slow_cold and
+       fast_hot, rail 0 (loop bench, ``signoff sim signoff/flecam.toml loop
+       --samples 0``, before and after). The release stress is gone. A
+       scratch copy of that netlist without the comparators' wiring
+       capacitors gives 1.55 ns and 2.08 ns at typical and slow_cold, and
+       the schematic 1.38 ns and 1.82 ns. The rest comes from the core's own
+       wiring, such as 8 fF on out1. The charge slope is still above the
+       20 fC/V row at most corners (31.6 fC/V at typical, rail 0).
    * - capacitor_array
      - The array takes 0.032 mm2 against the plan's 0.014 mm2, because of
        the ring of 28 full-size dummies and the bus channels. The extracted

@@ -9,21 +9,39 @@ set nmos sg13g2::sg13_lv_nmos
 set pmos sg13g2::sg13_lv_pmos
 
 #------------------------------------------------------------------ floorplan
-# The PMOS devices stand above a channel of Metal3 bars, one bar per net, with
-# their gate contacts on one line below them. The NMOS devices hang below the
+# The PMOS devices stand above a channel of Metal3 bars with their gate
+# contacts on one line below them. The first stage's NMOS hang below the
 # channel with their gate contacts on one line above them. Every drain and
 # gate rises on Metal2 to its bar, and sources reach the rails on Metal1.
-set gate_p   1.2
-set gate_n  -7.8
+#
+# The second stage's NMOS sit on a higher line of their own, right under
+# their PMOS, so that e, o2, f and out are short stubs inside that column.
+# A track serves several nets where their stubs do not overlap, and e has no
+# bar at all.
+set gate_p    1.2
+set gate_n   -7.8
+set gate_c   -5.4
 set vdd_rail {4.0 4.6}
 set cs_rail  {7.0 7.6}
 set vss_rail {-11.4 -10.8}
 
+# Tracks top down. A riser from above and one from below at the same x must
+# belong to one net, or the net from above must have the higher track.
+# d1 and d2 keep away from pd and from each other. pdb beside d1 lifts it
+# at power-down release, where pd alone would pull both below VSS.
 set pitch 0.6
-set index 0
-foreach net {inp inm cs ibias d1 f pd d2 o2 pdb e out} {
-    set bar($net) [expr {-$pitch * $index}]
-    incr index
+foreach {track nets} {
+    0  {inp o2}
+    1  {inm}
+    2  {cs}
+    3  {ibias f}
+    4  {d1}
+    5  {pdb}
+    6  {pd}
+    9  {d2}
+    11 {out}
+} {
+    foreach net $nets { set bar($net) [expr {-$pitch * $track}] }
 }
 
 #------------------------------------------------------------------ wires
@@ -37,11 +55,16 @@ proc via {layer x y {width 0.2} {height 0.2}} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# A Metal2 riser from y to the bar of net, ending in a Via2.
+# A Metal2 riser from y to the bar of net, ending in a Via2. A riser shorter
+# than 0.75 um is lengthened beyond y, because its area would miss M2.d.
 proc riser {x y net} {
     global bar reach
     set yb $bar($net)
-    if {$y > $yb} { set ends [list [expr {$yb - 0.145}] $y] } else { set ends [list $y [expr {$yb + 0.145}]] }
+    if {$y > $yb} {
+        set ends [list [expr {$yb - 0.145}] [expr {max($y, $yb + 0.605)}]]
+    } else {
+        set ends [list [expr {min($y, $yb - 0.605)}] [expr {$yb + 0.145}]]
+    }
     vwire metal2 $x {*}$ends
     via via2 $x $yb
     if {[info exists reach($net)]} {
@@ -132,35 +155,44 @@ proc drain_pad {x yc w direction} {
     layout::paint metal1 [expr {$x - 0.15}] [expr {min($near, $far)}] [expr {$x + 0.15}] [expr {max($near, $far)}]
 }
 
-# A device with its source on a rail, drain and gate on bars.
-proc rail_device {generator instance x w l flip drain gate rail} {
+# A device with its source on a rail, drain and gate on bars, or left bare
+# where the net is "". The gate via sits at dx from the gate, by default 0.2
+# towards the source of a short device and on the gate of a long one.
+# Returns the drain x and the centre of the diffusion.
+proc rail_device {generator instance x w l flip drain gate rail {yg ""} {dx ""}} {
     global gate_p gate_n
     set kind [expr {[string match *pmos $generator] ? "p" : "n"}]
-    set yg [expr {$kind eq "p" ? $gate_p : $gate_n}]
+    if {$yg eq ""} { set yg [expr {$kind eq "p" ? $gate_p : $gate_n}] }
     set direction [expr {$kind eq "p" ? -1 : 1}]
     lassign [device $generator $instance $x $yg $w $l $flip {viasrc 0}] xd xs yc
-    riser $xd $yc $drain
+    if {$drain ne ""} { riser $xd $yc $drain }
     drain_pad $xd $yc $w $direction
-    if {$l < 0.3} {
-        set side [expr {$flip ? -1 : 1}]
-        gate_riser $x $yg [expr {0.2 * $side}] $direction $gate
-    } else {
-        gate_riser $x $yg 0 $direction $gate [expr {$l / 2.0 - 0.02}]
+    set side [expr {$flip ? -1 : 1}]
+    if {$gate ne ""} {
+        if {$l < 0.3} {
+            if {$dx eq ""} { set dx 0.2 }
+            gate_riser $x $yg [expr {$dx * $side}] $direction $gate
+        } else {
+            if {$dx eq ""} { set dx 0 }
+            gate_riser $x $yg [expr {$dx * $side}] $direction $gate [expr {$l / 2.0 - 0.02}]
+        }
     }
     to_rail $xs $yc $rail
+    return [list $xd $yc]
 }
 
 # A sleep dummy, its drain and source joined on Metal1 under the diffusion
 # and riding on one bar. Its gate is on pdb.
-proc dummy {instance x w flip net options strip} {
+proc dummy {instance x w flip net options strip {yg ""} {dx 0.2}} {
     global nmos gate_n
-    lassign [device $nmos $instance $x $gate_n $w 0.13 $flip $options] xd xs yc yd
+    if {$yg eq ""} { set yg $gate_n }
+    lassign [device $nmos $instance $x $yg $w 0.13 $flip $options] xd xs yc yd
     layout::paint metal1 [expr {min($xd, $xs) - 0.15}] [expr {$yd - 0.3}] \
         [expr {max($xd, $xs) + 0.15}] [expr {$yd + 0.15}]
     set xr [expr {$strip eq "source" ? $xs : $xd}]
     riser $xr $yc $net
     set side [expr {$xr < $x ? 1 : -1}]
-    gate_riser $x $gate_n [expr {0.2 * $side}] 1 pdb
+    gate_riser $x $yg [expr {$dx * $side}] 1 pdb
 }
 
 #------------------------------------------------------------------ input pair
@@ -209,13 +241,18 @@ gate_riser [expr {$x_tail - 3.52}] $gate_p 0 -1 ibias 0.145
 
 #------------------------------------------------------------------ bias, sleep inverter, second stage pull-ups
 set rail $vdd_rail
-rail_device $pmos mb  22.0 2   0.5  0 ibias ibias $rail
-rail_device $pmos mbu 23.5 0.5 0.13 0 ibias pdb   $rail
-rail_device $pmos mpd 24.8 0.5 0.13 0 pdb   pd    $rail
-rail_device $pmos m9  26.1 1.5 0.13 0 e     e     $rail
-rail_device $pmos m10 27.4 1.5 0.13 0 o2    e     $rail
-rail_device $pmos m11 28.7 0.75 0.13 0 f    o2    $rail
-rail_device $pmos mpo 30.0 1.5 0.13 0 out   f     $rail
+rail_device $pmos mb  21.6 2   0.5  0 ibias ibias $rail
+rail_device $pmos mbu 23.1 0.5 0.13 0 ibias pdb   $rail
+rail_device $pmos mpd 24.4 0.5 0.13 0 pdb   pd    $rail
+lassign [rail_device $pmos m9 25.975 1.5 0.13 0 "" "" $rail] x_e y_e
+rail_device $pmos m10 27.635 1.5  0.13 0 o2 "" $rail
+rail_device $pmos m11 28.75  0.75 0.13 1 f  o2 $rail "" 0.45
+rail_device $pmos mpo 30.0   1.5  0.13 1 out   f  $rail "" 0.45
+
+# e needs no bar. The gates of M9 and M10 are joined on Metal1 along the
+# gate line, and M9's drain drops on Metal2 straight to M7's drain.
+layout::paint metal1 [expr {$x_e - 0.145}] [expr {$gate_p - 0.445}] 27.765 [expr {$gate_p + 0.08}]
+via via1 $x_e [expr {$gate_p - 0.3}]
 
 layout::paint nwell         11.0  1.0  31.0  4.9
 layout::paint metal1        11.0  [lindex $vdd_rail 0] 31.0 [lindex $vdd_rail 1]
@@ -234,17 +271,30 @@ rail_device $nmos mz2  5.95 0.3 0.13 1 d2 pd $rail
 rail_device $nmos m6   7.25 1 0.5  1 d2 d1 $rail
 rail_device $nmos m4   8.75 2 0.5  1 d2 d2 $rail
 
-dummy mz1d 3.35 0.3 0 d1 {viasrc 100 viadrn 0} source
+# MZ1D sits 0.15 um right of symmetry so that its pdb riser clears M2A's
+# d2 riser, which runs down past the pdb bar.
+dummy mz1d 3.5  0.3 0 d1 {viasrc 100 viadrn 0} source
 dummy mz2d 4.65 0.3 1 d2 {viasrc 100 viadrn 0} source
 
-#------------------------------------------------------------------ second stage, pull-downs
-rail_device $nmos m7  11.8 2.4 0.5  0 e   d2 $rail
-rail_device $nmos m8  13.3 2.4 0.5  0 o2  d1 $rail
-rail_device $nmos m12 14.8 1.2 0.5  0 f   d2 $rail
-rail_device $nmos mzo 16.2 0.3 0.13 0 o2  pd $rail
-dummy mzod 17.5 0.15 0 o2 {viasrc 0} drain
+#------------------------------------------------------------------ sleep inverter pull-down
 rail_device $nmos mnd 18.8 0.3 0.13 0 pdb pd $rail
-rail_device $nmos mno 20.1 0.4 0.13 0 out f  $rail
+
+#------------------------------------------------------------------ second stage, pull-downs
+# Each drain lies under the drain of its PMOS, so that one Metal2 line joins
+# them. The gate vias of M8, MPO and MNO are set off by dx to keep d1 off o2
+# and f off out. M7's gate and M12's gate drop to the d2 bar below them.
+lassign [rail_device $nmos m7 25.28 2.4 0.5 1 "" d2 $rail $gate_c] x_m7 y_m7
+vwire metal2 $x_e $y_m7 $y_e
+rail_device $nmos m8  26.94  2.4 0.5  1 o2  d1 $rail $gate_c 0.3
+rail_device $nmos m12 28.565 1.2 0.5  1 f   d2 $rail $gate_c
+rail_device $nmos mno 30.0   0.4 0.13 1 out f  $rail $gate_c 0.45
+
+# The sleep devices of o2 hang on its Metal2 line between the rows, MZOD
+# above MZO, whose gate via lands on the pd bar itself. MZO's source joins
+# M12's on its way to the rail.
+dummy mzod 27.665 0.15 0 o2 {viasrc 0} drain -1.5 0.6
+rail_device $nmos mzo 27.635 0.3 0.13 0 "" pd $rail -3.9
+layout::paint metal1 27.76 -6.3 28.205 -5.7
 
 layout::paint metal1       -1.6  [lindex $vss_rail 0] 31.0 [lindex $vss_rail 1]
 layout::paint psubdiff     -1.4  -11.3  30.8 -10.9
@@ -252,9 +302,10 @@ layout::paint psubdiffcont -1.2  -11.2  30.6 -11.0
 
 #------------------------------------------------------------------ channel
 # Each bar runs between its outermost risers; the inputs are carried to the
-# left edge and the output to the right edge.
+# left edge and the output to the right edge, over the core's Via3 at 30.0.
 lset reach(inp) 0 -1.6
 lset reach(inm) 0 -1.6
+lset reach(out) 0 29.745
 lset reach(out) 1 31.0
 foreach net [array names bar] {
     lassign $reach($net) low high
