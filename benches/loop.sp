@@ -104,6 +104,9 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 +     v(xdut.xcore.gst1) v(xdut.xcore.gst2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
 +     v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
 +     v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2) v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2)
+* The charge slope is a difference of about 0.1 % between two runs, which
+* the default tolerance blurs by several fC/V, hence the tighter reltol.
+.options reltol=1e-4
 .tran 100p {100n + 10 * (15n + 25n * (1 - rail))} uic
 
 *------------------------------------------------------------------ runs

@@ -106,8 +106,8 @@ foreach side {0 1} {
     # sensed node: clamp, resistor, ST and comparator input on Metal3
     hw metal3 -8.0 35.2 -9.4 0.4
     stack 29.5 -9.4 metal2 metal3
-    vw metal3 21.14 -12.05 -9.4 0.4
-    stack 21.14 -12.05 metal2 metal3
+    vw metal3 21.14 -11.52 -9.4 0.4
+    stack 21.14 -11.52 metal2 metal3
     R metal3 34.8 -16.45 35.2 -9.2
     R metal3 34.8 -16.45 36.68 -16.15
 

@@ -265,16 +265,23 @@ def packet_charge(time, current, first, last, packets):
     return abs(integrate(time, current, first, last)) / packets
 
 
-def charge_slope(waves, lower, r_electrode, step, first_swap=3, last_swap=8):
+def charge_slope(waves, lower, r_electrode, step, first_swap=3, least_swap=8):
     """Change of packet charge per volt of stimulation rail, in fC/V, from two
-    runs whose rails differ by step."""
-    charges = []
+    runs whose rails differ by step. Every packet from first_swap on that both
+    runs complete is used, in an even number, so that each path counts equally
+    and the timing grain of single trips averages out."""
+    runs = []
     for run in (waves, lower):
         time = vector(run, "time")
         swaps = trips(run, time)
-        if len(swaps) < last_swap:
-            raise MeasureError(f"{len(swaps)} swaps seen, {last_swap} needed")
+        if len(swaps) < least_swap:
+            raise MeasureError(f"{len(swaps)} swaps seen, {least_swap} needed")
         current = (vector(run, "e1") - vector(run, "emid")) / r_electrode
+        runs.append((time, current, swaps))
+    last_swap = min(len(swaps) for _, _, swaps in runs)
+    last_swap -= (last_swap - first_swap) % 2
+    charges = []
+    for time, current, swaps in runs:
         first, last = swaps[first_swap - 1][0], swaps[last_swap - 1][0]
         charges.append(packet_charge(time, current, first, last, last_swap - first_swap))
     return (charges[0] - charges[1]) / step * 1e15

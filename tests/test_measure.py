@@ -289,6 +289,21 @@ def test_charge_slope_known_answer_and_sign():
     assert measure.charge_slope(high, low, R_NOMINAL, 0.2) == pytest.approx(200.0, rel=0.01)
 
 
+def test_charge_slope_takes_every_packet_both_runs_complete_in_an_even_number():
+    high = loop_waves([2.0 * NS] * 10)
+    low = loop_waves([2.0 * NS] * 9)
+    # 2 % more current from swap 8 on: 40 fC more in the six packets of swaps 3 to 9
+    high["e1"][high["time"] > 160 * NS] *= 1.02
+    assert measure.charge_slope(high, low, R_NOMINAL, 0.1) == pytest.approx(40.0 / 6 / 0.1, rel=0.02)
+
+
+def test_charge_slope_with_too_few_swaps_fails():
+    high = loop_waves([2.0 * NS] * 10)
+    low = loop_waves([2.0 * NS] * 7)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_slope(high, low, R_NOMINAL, 0.1)
+
+
 # ------------------------------------------------------------------ pulse bench
 
 def pulse_waves(cathodic=64, anodic=64, counter_slip=0, late=0, anodic_current=-0.19e-3, offsets=(0.0, 0.0),
