@@ -79,7 +79,7 @@ pulse: all
 CROSSINGS  := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
 
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
-	{ echo "Written by make crossings: signoff sim benches/records.toml on the schematic"; \
+	{ echo "Written by make crossings: signoff sim benches/records.toml with the drawn cells extracted"; \
 	  cat $^; } > doc/crossings.txt
 	@echo "wrote doc/crossings.txt"
 
@@ -94,7 +94,7 @@ build/crossings/%.txt: all
 # 64 packets from a precharged electrode stand in for a 4095-packet pulse.
 long-pulse: all
 	@mkdir -p build
-	@{ echo "Written by make long-pulse: signoff sim benches/records.toml on the schematic"; \
+	@{ echo "Written by make long-pulse: signoff sim benches/records.toml with the drawn cells extracted"; \
 	   signoff sim benches/records.toml pulse_precharged --corner typical --at rail=1 --samples 0 \
 	       --out build/long-pulse -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; } > doc/long_pulse.txt
 	@echo "wrote doc/long_pulse.txt"
