@@ -226,14 +226,15 @@ named.
        netlist of that moment in the same way. After the merge, netgen
        reported all thirteen cells equal to the netlists built just before.
    * - Long pulses
-     - A sense resistor (rppd 4 x 2.92 um, about 210 Ohm) between each
-       sensed node and its plate. It was sized from the measured charge
-       slope in three steps: 180 Ohm and 173 Ohm with the first-cut
-       comparator, then 205 Ohm and 210 Ohm after the comparator's loads were
-       enlarged (its t_off grew).
-     - Charge slope from -15.6 fC/V (typical, rail 1) to +15.5 fC/V (fast_hot, rail 0) at the sign-off corners, against about 106 fC/V before. Precharged 64-packet pulse at typical, rail 1
+     - A sense resistor between each sensed node and its plate. It was sized
+       from the measured charge slope: 180 Ohm and 173 Ohm with the
+       first-cut comparator, 205 Ohm and 210 Ohm (rppd 4 x 2.92 um) after
+       the comparator's loads were enlarged, and finally 4 x 3.45 um (about
+       240 Ohm) on the extracted core (section 7).
+     - Charge slope from -15.6 fC/V (typical, rail 1) to +15.5 fC/V (fast_hot, rail 0) at the sign-off corners on the schematic with 210 Ohm, against about 106 fC/V before; -21.2 to +19.2 fC/V on the extracted core with 240 Ohm (section 7). Precharged 64-packet pulse at typical, rail 1
        (``make long-pulse``, ``doc/long_pulse.txt``): +2.02 pC on the first
-       cut, +0.38 pC with 173 Ohm, +0.24 pC with the final resistor.
+       cut, +0.38 pC with 173 Ohm, +0.24 pC with 210 Ohm on the schematic,
+       and +0.18 pC with 240 Ohm on the extracted core.
    * - Wake-up
      - The sequencer's default wake is 4 clocks (200 ns) against 4 ns
        measured. The wake bench holds the comparator inputs 40 mV either
@@ -364,6 +365,45 @@ with it are the sign-off run (three corners) and ``make crossings``.
      - 103.7
      - -33.6
      - -38.9
+
+With the core drawn and extracted and the resistor at 240 Ohm, the slope is
+listed below, from the sign-off run for the three sign-off corners and from
+``make crossings`` for the others (loop bench at reltol 1e-4,
+``doc/crossings.txt``). Every locked row still holds at the crossings; the
+charge slope and the stress rows (1.3233 V and 3.6056 V at fast_cold,
+1.3230 V and 3.6102 V at fast_slow_passives) do not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Rail 0 (fC/V)
+     - Rail 1 (fC/V)
+   * - typical
+     - 2.6
+     - -21.2
+   * - slow_cold
+     - 9.0
+     - -16.1
+   * - fast_hot
+     - 19.2
+     - -2.2
+   * - slow_hot
+     - 26.1
+     - 0.6
+   * - fast_cold
+     - 3.5
+     - -15.7
+   * - fast_hot_low
+     - 37.0
+     - 17.2
+   * - slow_fast_passives
+     - 66.8
+     - 47.3
+   * - fast_slow_passives
+     - -42.0
+     - -67.8
 
 6. Design failures met while building
 -------------------------------------
@@ -604,3 +644,105 @@ configuration of the cells alone.
        fast_cold, rail 1, with the break margin unchanged (0.191 ns), the
        rest being the bridge gates above. The four devices do not fit the
        outline of the drawn bbm.
+
+7. The drawn core
+-----------------
+
+The core's top cell (``layout/flecam_core.tcl``) places the ten drawn leaves
+in the coordinates of the capacitor array and wires them by hand. Each path's
+reset switch, sense resistor and steering switch sit in a row under its
+plate's TopMetal1 trunk, which drops to Metal2 through one via stack, with the
+comparator beside them and the clamp beside the array; path 2 is path 1
+mirrored about the array's centre line. The switching column (drivers and
+break-before-make in one row, the toggle between its two level shifters in
+the next) sits between the comparators. Metal3 carries the four gate lines
+of each path above the switches, the level-shifter outputs between the two
+rows and the comparator outputs, RUN, the toggle state, VREF, PD and VDD in a
+channel under the column. Metal4 makes every vertical hop, and RET runs on
+Metal5 from ST1 to ST2. The estimated wire loads left ``spice/flecam_core.spice``
+with the drawing, since LVS refuses ideal elements.
+
+The checks and runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Check or run
+     - What was done
+     - Result
+   * - DRC and LVS
+     - ``signoff run signoff/flecam_core.toml``, the kit's KLayout deck
+       (front end, back end and the maximal deck) and Magic with netgen.
+     - Clean and matched on the first complete drawing, apart from eight
+       Metal1 notches at the driver inputs (below). Core 53,552 um2.
+   * - Extracted loop, first drawing
+     - Loop bench at typical, rail 0, with the core extracted
+       (``signoff sim signoff/flecam.toml loop``).
+     - Loop delay 3.23 ns and t_off 2.72 ns, against 2.00 ns and 1.55 ns on
+       the schematic; charge slope 86 fC/V. Scratch copies of the netlist
+       without the capacitors of one group of nets gave 2.07 ns without the
+       comparators' wiring, 2.43 ns without the core's routing, 2.06 ns
+       without that of the comparators' e, f, o2 and pdb, and 3.19 ns with
+       the sleep dummies' junction areas set to their drawn size.
+   * - Comparator channel order
+     - The Metal3 bars were reordered so that no stage's input bar runs
+       beside its output (inp inm cs ibias d1 f pd d2 o2 pdb e out). A
+       scratch script tried every order of the free bars against the
+       drawn risers: 96 orders keep risers from above and below apart, and
+       four of them also keep every stage's input and output apart.
+     - 2.88 ns and t_off 2.36 ns at typical, rail 0.
+   * - Comparator second stage
+     - The second stage's NMOS moved under their PMOS (section 6).
+     - 2.37 ns and t_off 1.85 ns at typical, rail 0; 3.06 ns at slow_cold,
+       rail 0.
+   * - Sense resistor on the extracted core
+     - With t_off longer than on the schematic, the resistor was set again
+       from the charge slope: 4 x 3.6 um, 3.5 um, 3.55 um and 3.45 um.
+       At the default tolerance the slope moved by up to 17 fC/V between
+       nearly equal resistors, because a packet differs by about 0.1 %
+       between the two runs; with reltol 1e-4 three of them agreed within
+       4 fC/V, so the loop bench runs at that tolerance and the slope takes
+       every packet both runs complete, in an even number.
+     - 4 x 3.45 um (about 240 Ohm): -21.2 to +19.2 fC/V. 4 x 3.55 um gave
+       -26.3 to +15.8 fC/V. Rail 1 lies 21 to 25 fC/V below rail 0 at every
+       corner, so the row stays open.
+   * - Core rows
+     - ``benches/core_loop.sp``: the extracted core alone, 10 uA into each
+       comparator for the bias block, and for the bridge 230 Ohm and 73 Ohm
+       (EN with HS2 at 3.3 V, LS1 at 0.15 V, from ``switch_bridge`` at
+       typical) and 90 fF on RET. signoff judges a row on the schematic as
+       long as its bench holds a cell that is not drawn, which the macro's
+       loop bench does.
+     - core_loop_delay 3.03 ns at slow_cold, rail 0; core_swap_gap 0 at
+       every corner and rail.
+   * - Pulse runs
+     - The pulse stops when the sequencer raises ``done`` and runs at a
+       100 ps step (50 ps before). At typical, rail 1, the residual moved
+       from -0.0197 pC to -0.0199 pC and the power from 0.8887 mW to
+       0.8885 mW, with every count the same.
+     - 452 s of analysis at 100 ps against 586 s at 50 ps on the extracted
+       core, and the run ends at 2.41 us instead of 2.74 us.
+
+Design failures met while drawing the core are noted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - flecam_core
+     - Eight Metal1 spacing errors (M1.b) at the driver inputs. The driver's
+       input bar is 0.3 um wide between its gate contacts, which are 0.4 um
+       wide, so the Metal1 tab from the via stack beside the cell left a
+       notch of 0.15 um against the contacts.
+     - The tab covers the whole input pin, contacts included, from
+       0.9 um into the cell.
+   * - comparator
+     - Reordering the channel bars freely shorted risers: a riser from
+       above and one from below at the same x overlapped whenever the upper
+       net's bar lay below the lower net's (LVS mismatch on d1, d2 and pdb).
+     - The order was taken from the scratch script's check of every riser
+       pair against each candidate order.

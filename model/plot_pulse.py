@@ -51,7 +51,7 @@ def main(folder, output):
     if windows:
         axes[2].set_xlim(windows[0][0] - 0.2, windows[-1][1] + 0.3)
     axes[2].legend(loc="upper right", fontsize=8)
-    axes[0].set_title(f"FLECAM pulse, schematic, {rail[0].parent.name}", fontsize=10)
+    axes[0].set_title(f"FLECAM pulse, extracted core, {rail[0].parent.name}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")

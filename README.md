@@ -16,7 +16,7 @@ biphasic pulse.
 The signal path is shown below. Analog blocks are transistor-level xschem
 cells; the sequencer is SystemVerilog, simulated in ngspice through d_cosim and
 Verilator. Each unit capacitor sits behind a sense resistor R (rppd, about
-210 Ohm) from its sensed node S, which carries the steering switch, the
+240 Ohm) from its sensed node S, which carries the steering switch, the
 comparator input and the clamp, so that the comparator trips early by R C and
 the packet charge hardly moves with the electrode voltage.
 
@@ -40,60 +40,83 @@ the packet charge hardly moves with the electrode voltage.
 The table below gives the worst figure of each row of the specification and of
 the project's own rows over the corners typical (tt, 1.2 V, 3.3 V, 27 C),
 slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 85 C), at
-the 1.0 V rail (rail 0) and at the switch supply (rail 1). Every figure comes
-from the schematic netlists with estimated wire loads, in the run
-`signoff run signoff/flecam.toml` of 2026-12-22 on this tree (the same benches
-that CI runs). The metering core is drawn leaf by leaf but its top cell is not,
-so no row is judged on an extracted netlist yet, and the error model does not
-exist yet.
+the 1.0 V rail (rail 0) and at the switch supply (rail 1). The figures come
+from the run `signoff run signoff/flecam.toml` of 2026-12-22 on this tree (the
+same benches that CI runs), in which the metering core and its drawn leaves
+are simulated as extracted by Magic with wiring capacitance, and the bias
+block, the bridge with its shifters and drivers, and the sequencer from their
+schematics. The schematic column gives the earlier sign-off run of the same
+benches on the schematic netlists with estimated wire loads, before the core
+was drawn. The error model does not exist yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| loop_delay | at most 5 ns | 2.58 ns | slow_cold, rail 0 | met (schematic) |
-| swap_gap | at most 1 ns | 0 ns | every corner and rail | met (schematic) |
-| residual | -4 to 4 pC | -0.021 pC | fast_hot, rail 1 | met (schematic) |
-| residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | open, no error model |
-| wake_time | at most 1000 ns | 3.99 ns | slow_cold | met (schematic) |
-| wake_spurious | 0 | 0 | every corner | met (schematic) |
-| powerdown_current | at most 1 uA | 0.452 uA | fast_hot | met (schematic) |
-| pulsing_power | at most 1.4 mW | 0.905 mW | typical, rail 1 | met (schematic) |
-| model_delivered | -3 to 3 % | not measured | | open, no error model |
-| pulse_count | 0 | 0 | typical, both rails | met (schematic) |
-| pulse_complete | 1 | 1 | every corner and rail | met (schematic) |
-| logic_bench, logic_reset | 0 | not measured | | open, not built |
-| flow_violations, flow_slack | 0, at least 0 ns | not measured | | open, not built |
-| loop_delay_stretch | at most 3 ns | 2.58 ns | slow_cold, rail 0 | met (stretch, gates nothing) |
-| residual_stretch | -1 to 1 pC | -0.021 pC | fast_hot, rail 1 | met (stretch, gates nothing) |
-| break_margin (project) | at least 0 ns | 0.220 ns | fast_hot, rail 0 | met (schematic) |
-| terminal_overrun (project) | 0 | 0 | every corner and rail | met (schematic) |
-| charge_slope (project) | -20 to 20 fC/V | -15.6 and +15.5 fC/V | typical rail 1, fast_hot rail 0 | met (schematic) |
-| pkt_width (project) | at least 2 ns | 2.37 ns | fast_hot, rail 1 | met (schematic) |
-| loop_delay_from_vref (project) | at most 5 ns | 3.02 ns | slow_cold, rail 0 | met (schematic) |
-| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 4.05 ns | slow_cold, rail 0 | met (schematic) |
-| comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -15.2 to 15.7 mV | typical | met (schematic) |
-| wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | met (schematic) |
-| clamp_peak (project) | at most 1.5 V | 1.28 V | fast_hot, rail 1 | met (schematic) |
-| comparator_delay (project) | at most 1.4 ns | 1.23 ns | slow_cold | met (schematic) |
-| iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | met (schematic) |
-| stress_lv (project) | at most 1.32 V | 1.3233 V | fast_hot, rail 0 | open (schematic) |
-| stress_hv (project) | at most 3.6 V | 3.6104 V | fast_hot, rail 1 | open (schematic) |
+| Row | Limit | Worst, extracted core | Where | Schematic | Status |
+|---|---|---|---|---|---|
+| loop_delay | at most 5 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | met |
+| swap_gap | at most 1 ns | 0 ns | every corner and rail | 0 ns | met |
+| residual | -4 to 4 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met |
+| residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | | open, no error model |
+| wake_time | at most 1000 ns | 5.03 ns | slow_cold | 3.99 ns | met |
+| wake_spurious | 0 | 0 | every corner | 0 | met |
+| powerdown_current | at most 1 uA | 0.451 uA | fast_hot | 0.452 uA | met |
+| pulsing_power | at most 1.4 mW | 0.914 mW | typical, rail 1 | 0.905 mW | met |
+| model_delivered | -3 to 3 % | not measured | | | open, no error model |
+| pulse_count | 0 | 0 | typical, both rails | 0 | met |
+| pulse_complete | 1 | 1 | every corner and rail | 1 | met |
+| logic_bench, logic_reset | 0 | not measured | | | open, not built |
+| flow_violations, flow_slack | 0, at least 0 ns | not measured | | | open, not built |
+| loop_delay_stretch | at most 3 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | missed (stretch, gates nothing) |
+| residual_stretch | -1 to 1 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met (stretch) |
+| break_margin (project) | at least 0 ns | 0.247 ns | fast_hot, rail 0 | 0.220 ns | met |
+| terminal_overrun (project) | 0 | 0 | every corner and rail | 0 | met |
+| charge_slope (project) | -20 to 20 fC/V | -21.2 fC/V | typical, rail 1 | -15.6 fC/V | open |
+| pkt_width (project) | at least 2 ns | 2.66 ns | fast_hot, rail 1 | 2.37 ns | met |
+| loop_delay_from_vref (project) | at most 5 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | met |
+| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.80 ns | slow_cold, rail 0 | 4.05 ns | met |
+| comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -20.0 to 21.4 mV | typical | -15.2 to 15.7 mV | met |
+| wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | 0 | met |
+| clamp_peak (project) | at most 1.5 V | 1.35 V | fast_hot, rail 1 | 1.28 V | met |
+| comparator_delay (project) | at most 1.4 ns | 1.60 ns | slow_cold | 1.23 ns | open |
+| iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | same | met |
+| stress_lv (project) | at most 1.32 V | 1.3220 V | fast_hot, rail 0 | 1.3233 V | open |
+| stress_hv (project) | at most 3.6 V | 3.6101 V | fast_hot, rail 1 | 3.6104 V | open |
 
 The loop delay is counted from the comparator's own trip (its first stage
-balancing), so that an offset cannot add ramp time to it. In the nominal runs
-this starts 0.36 to 0.44 ns after S crosses VREF, and the delay counted from
-that crossing is held by `loop_delay_from_vref`. The two stress rows miss by
-3.3 mV and 10.4 mV at fast_hot, where VDD and VDDH equal the limits, and stay
-open with their causes in `signoff/pending`. The residual is small because the
-schematic has no mismatch and both phases use each path equally often.
+balancing), so that an offset cannot add ramp time to it. The delay counted
+from the VREF crossing of S is held by `loop_delay_from_vref`. The residual is
+small because both phases use each path equally often. The charge slope is
+measured from two loop runs 0.1 V apart at a tolerance of 1e-4 over every
+packet both runs complete. On the extracted core it runs from -21.2 fC/V
+(typical, rail 1) to +19.2 fC/V (fast_hot, rail 0). At every corner rail 1
+lies 21 to 25 fC/V below rail 0, so no value of the sense resistor holds both
+rails within the row. The comparator alone takes 1.45 to 1.60 ns on its
+extracted layout against its 1.4 ns budget, while the loop it feeds holds with
+39 % margin. The two stress rows miss by 2.0 mV and 10.1 mV at fast_hot, where
+VDD and VDDH equal the limits. These four rows stay open with their causes and
+attempts in `signoff/pending`.
 
-The core configuration (`signoff run signoff/flecam_core.toml`) holds the ten
-drawn leaf cells of the metering core, each clean in the kit's DRC deck and
-matched in LVS. Their areas are listed below (signoff's figures). The core's
-top cell, which places and routes them, is not drawn yet, so its loop rows are
-judged on the schematic and stay open.
+### 2.1 Layout of the metering core
+
+The metering core is drawn by one Magic Tcl script (`layout/flecam_core.tcl`)
+that places the ten drawn leaves and wires them by hand. The capacitor array,
+2 x 16 units in common centroid inside a ring of shorted dummies, takes the top.
+Below it, each path has its reset switch, sense resistor, steering switch and
+comparator under its plate's trunk, with its clamp beside the array, and path 2
+is path 1 mirrored about the array's centre line. The toggle, its two level
+shifters, the break-before-make logic and the four drivers sit between the
+comparators. The gate lines run on Metal3 above the switches, RET on Metal5 and
+the pins on the lower edge. The picture below is written by `make layout-png`.
+
+![metering core](doc/layout_flecam_core.png)
+
+The run `signoff run signoff/flecam_core.toml` of 2026-12-22 on this tree found
+the core and each leaf clean in the kit's KLayout DRC deck and matched in LVS,
+and the planted layout fault caught. Its loop bench simulates the extracted
+core alone, with ideal stand-ins for the bias block and the bridge, which are
+not drawn. The areas below are that run's figures.
 
 | Cell | Area (um2) |
 |---|---|
+| flecam_core | 53,552 (272.6 x 196.4 um) |
 | capacitor_array | 32,295 |
 | clamp | 1,949 |
 | comparator | 637 |
@@ -103,27 +126,26 @@ judged on the schematic and stay open.
 | switch_reset | 84 |
 | switch_steer | 77 |
 | driver | 65 |
-| sense_resistor | 29 |
+| sense_resistor | 32 |
 
-Once the core is drawn, `signoff extract` writes it as one flat subcircuit in
-which a net x1/n of the schematic is named x1_n, so that the node
-`xdut.xcore.xcmp1.d1` of a schematic run becomes `xdut.xcore.xcmp1_d1`. The
-loop bench saves every node inside a core leaf under both names, and
-`model/measure.py` and `model/stress.py` take the schematic name where it
-exists and the flat one otherwise. A node found under neither fails the run.
-The other benches probe no node inside a core leaf. A flat stand-in of the
-core, written from the schematic netlists by `tests/flat_netlist.py`, gave the
-same loop figures as the schematic at typical on both rails. The drawn core
-itself has not been run.
+The core's own rows in that run are listed below.
 
-The capacitor array, 2 x 16 units in common centroid with a ring of shorted
-dummies (`make layout-png`), is shown in `doc/layout_capacitor_array.png`.
+| Row | Limit | Worst, extracted core | Where | Status |
+|---|---|---|---|---|
+| core_loop_delay | at most 5 ns | 3.03 ns | slow_cold, rail 0 | met |
+| core_swap_gap | at most 1 ns | 0 ns | every corner and rail | met |
+| core_loop_delay_stretch | at most 3 ns | 3.03 ns | slow_cold, rail 0 | missed (stretch) |
 
-![capacitor array](doc/layout_capacitor_array.png)
+`signoff extract` writes the core as one flat subcircuit in which a net x1/n of
+the schematic is named x1_n, so that the node `xdut.xcore.xcmp1.d1` of a
+schematic run becomes `xdut.xcore.xcmp1_d1`. The loop bench saves every node
+inside a core leaf under both names, and `model/measure.py` and
+`model/stress.py` take the schematic name where it exists and the flat one
+otherwise. A node found under neither fails the run.
 
 The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
-(`make pulse`, schematic). It shows 64 packets up and 64 down, no packet after
-either terminal edge and the counter back at zero.
+(`make pulse`, extracted core). It shows 64 packets up and 64 down, no packet
+after either terminal edge and the counter back at zero.
 
 ## 3. Pins
 
@@ -166,7 +188,7 @@ signed off. `SIGNOFF OPEN` means that every failed item is on the list of open
 items, `signoff/pending`, which the run prints.
 
 The sequencer's default wake-up is 4 clocks (200 ns at 20 MHz), set from the
-slowest measured wake-up of 3.99 ns (slow_cold) with a wide margin.
+slowest measured wake-up of 5.03 ns (slow_cold, extracted core) with a wide margin.
 
 Runs too long for CI are make targets whose output is kept in `doc/`:
 `make -j 3 crossings` runs the loop, wake and standby benches at the crossing
@@ -180,7 +202,7 @@ packets (`doc/long_pulse.txt`).
 |---|---|
 | xschem/ | leaf schematics, each drawn by hand and the one source of its cell |
 | spice/ | metering core, macro and sequencer wrapper as hand-written SPICE |
-| layout/ | one Magic Tcl script for each drawn leaf, and shared procedures |
+| layout/ | one Magic Tcl script for each drawn leaf and for the core's top cell, and shared procedures |
 | rtl/ | sequencer and its cosimulation top |
 | benches/ | ngspice decks, and the configuration of the recorded runs |
 | model/ | waveform measurement, stress check and plot scripts |
@@ -194,6 +216,6 @@ Netlists, layouts and the cosimulation library are built by make into `build/`.
 
 Every row not met and every part of the specification not built yet is listed
 in `signoff/pending`, which `make test` prints before the sign-off run. The
-main open parts are the core's top cell with its routing and extraction, the error model with its Monte Carlo, the rest of the sequencer
+main open parts are the error model with its Monte Carlo, the rest of the sequencer
 (aborts, testbench, reset test, OpenROAD flow), the circuit and logic faults,
 the recorded fault and power-up runs, and the datasheet.
