@@ -173,7 +173,7 @@ section 4 and of the sign-off run of this tree.
        recorded, and the error model is to bound the longest pulse within
        4 pC where the slope is largest.
      - row ``charge_slope`` at every corner and rail; ``doc/crossings.txt``
-       (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0). The model's bound is pending.
+       (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0, on the schematic with 210 Ohm; from -67.8 to +66.8 fC/V at the same crossings on the extracted core with 240 Ohm). The model's bound is pending.
    * - L3
      - The current term was written I (t_off C / (C + C_low) - R C); during
        the ramp the current through R is I C / C_tot.
@@ -264,7 +264,7 @@ named.
        break-before-make stack (MN15), and the short switches moved to their
        own cell (``switch_short``, 3/0.45 NMOS and 24/0.4 PMOS, whose gate
        overlap returns the charge that the NMOS leaves on the pins).
-     - Rows ``stress_lv`` and ``stress_hv``: lv 1.085 V at slow_cold to 1.3233 V at fast_hot (toggle MP9), hv 3.049 V to 3.6104 V at fast_hot (LS2 driver MN3). At fast_hot the
+     - Rows ``stress_lv`` and ``stress_hv`` on the schematic: lv 1.085 V at slow_cold to 1.3233 V at fast_hot (toggle MP9), hv 3.049 V to 3.6104 V at fast_hot (LS2 driver MN3); on the extracted core 1.3220 V (comparator MND) and 3.6101 V. At fast_hot the
        limits equal the supplies (1.32 V and 3.6 V), so a few mV of coupling
        held for 1 ns misses them. Both stay open with their figures.
    * - CI time
@@ -272,9 +272,13 @@ named.
        also capped the internal step) and 100 ns of preamble; the pulse ends
        after the short that follows the anodic phase; the wake is 4 clocks.
      - The loop bench took 22 to 47 s a transient at typical, against 96 to
-       190 s before. Whole CI (``.ci/run`` in a fresh clone): 18 min 2 s of
-       wall time on 8 cores and 49 min 45 s under ``taskset -c 0,1``, with
-       the same figures in both runs.
+       190 s before. Whole CI (``.ci/run`` in a fresh clone) before the core
+       was drawn: 18 min 2 s of wall time on 8 cores and 49 min 45 s under
+       ``taskset -c 0,1``. With the extracted core, the loop bench at reltol
+       1e-4 and the pulse stopping at done with a 100 ps step (section 7):
+       18 min 47 s on 8 cores and 64 min 46 s under ``taskset -c 0,1``, of
+       which the flecam.toml benches took 60 min. Both pairs of runs gave
+       the same figures on 8 and on 2 cores.
 
 5. Corners and mismatch
 -----------------------
@@ -298,18 +302,21 @@ run once outside CI (``make crossings``), with every result kept in
    * - ``loop_delay_mismatch``
      - Loop delay from the comparator's own trip, 10 seeds at slow_cold,
        rail 0, at most 5 ns.
-     - 2.24 to 4.05 ns over the ten seeds.
+     - 2.24 to 4.05 ns over the ten seeds on the schematic, 2.47 to
+       3.80 ns on the extracted core.
    * - ``pkt_width``
      - Narrowest PKT pulse, at least 2 ns at every corner and rail.
-     - 2.37 ns at fast_hot, rail 1, to 4.71 ns at slow_cold, rail 0. The toggle's delay resistor went from 30 to 44 um.
+     - 2.37 ns at fast_hot, rail 1, to 4.71 ns at slow_cold, rail 0, on the schematic (2.66 ns to 5.32 ns on the extracted core). The toggle's delay resistor went from 30 to 44 um.
    * - crossings
      - Loop, wake and standby at slow_hot, fast_cold, fast_hot_low (ff,
        1.08 V, 3.0 V, 85 C) and the two passive crossings, both rails.
-     - Every row holds there except these, which are open items: the charge
-       slope (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0), and the stress rows at fast_cold and
+     - On the schematic every row held there except these, which are open
+       items: the charge slope (from -38.9 fC/V at fast_slow_passives, rail 1, to +60.4 fC/V at slow_fast_passives, rail 0), and the stress rows at fast_cold and
        fast_slow_passives, where VDD and VDDH equal their limits (3.640 V on
        a break-before-make PMOS during the VDDH ramp at fast_cold). The PKT
-       pulse is 2.33 ns at its narrowest (fast_cold, rail 1).
+       pulse was 2.33 ns at its narrowest (fast_cold, rail 1). On the
+       extracted core the same rows are open (below), and the PKT pulse is
+       2.62 ns at its narrowest (fast_cold, rail 1).
 
 The charge slope with and without the sense resistor is compared below. The
 runs without it used a scratch copy of this tree in which each sense resistor
@@ -702,7 +709,7 @@ The checks and runs are listed below.
        At the default tolerance the slope moved by up to 17 fC/V between
        nearly equal resistors, because a packet differs by about 0.1 %
        between the two runs; with reltol 1e-4 three of them agreed within
-       4 fC/V, so the loop bench runs at that tolerance and the slope takes
+       4.3 fC/V, so the loop bench runs at that tolerance and the slope takes
        every packet both runs complete, in an even number.
      - 4 x 3.45 um (about 240 Ohm): -21.2 to +19.2 fC/V. 4 x 3.55 um gave
        -26.3 to +15.8 fC/V. Rail 1 lies 21 to 25 fC/V below rail 0 at every
