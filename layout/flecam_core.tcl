@@ -114,15 +114,11 @@ foreach side {0 1} {
     # return node onto the Metal5 bus
     stack 29.0 -18.0 metal2 metal5
 
-    # gate risers up to the tracks
-    R metal1 27.44 -8.8 27.84 -4.81
-    stack 27.64 -5.0 metal1 metal3
-    R metal1 31.93 -8.8 32.29 -5.61
-    stack 32.11 -5.8 metal1 metal3
-    R metal1 9.23 -8.8 9.63 -6.41
-    stack 9.43 -6.6 metal1 metal3
-    R metal1 14.55 -8.8 14.91 -7.21
-    stack 14.73 -7.4 metal1 metal3
+    # gate risers up to the tracks: ST gn and gp, RS gn and gp
+    foreach {x w track} {27.64 0.4 -5.0  32.11 0.36 -5.8  9.43 0.4 -6.6  14.73 0.36 -7.4} {
+        vw metal1 $x -8.8 [expr {$track + 0.19}] $w
+        stack $x $track metal1 metal3
+    }
 
     # vddh: PMOS rings of ST and RS, up to the driver row rail
     R metal1 32.93 -13.8 34.7 -13.5
