@@ -47,7 +47,8 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 
 *------------------------------------------------------------------ analysis
 .save v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.c1) v(xdut.xcore.c2) v(pkt)
-.tran 10p 200n uic
+* A 20 ps step reads the peak of S within 0.5 mV of a 10 ps step at fast_hot.
+.tran 20p 200n uic
 
 *------------------------------------------------------------------ measures
 .meas tran s1_peak  max v(xdut.xcore.s1)  from=150n to=200n
