@@ -187,6 +187,24 @@ and then `signoff run` on every configuration in `signoff/`. The last line that
 signed off. `SIGNOFF OPEN` means that every failed item is on the list of open
 items, `signoff/pending`, which the run prints.
 
+To place the macro in a schematic of your own, add the project's `xschem/`
+folder to xschem's library path and insert the symbol `flecam.sym`. Its pins
+follow the pin table and the order of `.subckt flecam` in
+`spice/flecam.spice`, and it netlists as an instance of that subcircuit. The
+deck must then include `spice/flecam.spice` and the leaf netlists that
+`make netlists` writes into `build/xschem/` (or the extracted core that
+`signoff extract` writes), as the benches do:
+
+```
+xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+       --tcl 'append XSCHEM_LIBRARY_PATH :/path/to/flecam/xschem' top.sch
+
+* in the deck, beside the kit's model libraries
+.include /path/to/flecam/build/xschem/comparator.spice
+* ... one line for each leaf in build/xschem/
+.include /path/to/flecam/spice/flecam.spice
+```
+
 The sequencer's default wake-up is 4 clocks (200 ns at 20 MHz), set from the
 slowest measured wake-up of 5.03 ns (slow_cold, extracted core) with a wide margin.
 
