@@ -13,7 +13,8 @@ COSIM      := build/cosim/flecam_seq_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists cosim test pytest pulse crossings long-pulse clean
+.PHONY: all setup netlists cosim test pytest pulse crossings long-pulse clock-phase power-up \
+           electrode-faults clean
 
 all: netlists cosim layout
 
@@ -98,6 +99,38 @@ long-pulse: all
 	   signoff sim benches/records.toml pulse_precharged --corner typical --at rail=1 --samples 0 \
 	       --out build/long-pulse -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; } > doc/long_pulse.txt
 	@echo "wrote doc/long_pulse.txt"
+
+# A shifted clock moves the whole pulse with it, so the packet period is
+# stepped instead. Each 1.3 % of electrode resistance delays the terminal PKT
+# edge by about 7 ns at rail 1, and six steps spread it over the 50 ns clock.
+PHASE_OHMS := 10000,10130,10260,10390,10520,10650
+
+clock-phase: all
+	@mkdir -p build
+	@{ echo "Written by make clock-phase: signoff sim benches/records.toml with the drawn cells extracted"; \
+	   signoff sim benches/records.toml pulse_phase --corner typical --at rail=1 --at r_electrode=$(PHASE_OHMS) \
+	       --samples 0 --out build/clock-phase -j 2 2>&1 || echo "signoff sim exited with $$?"; } > doc/clock_phase.txt
+	@echo "wrote doc/clock_phase.txt"
+
+# VDDH and VSTIM before VDD, at both ends of the corners and both rails.
+power-up: all
+	@mkdir -p build
+	@{ echo "Written by make power-up: signoff sim benches/records.toml with the drawn cells extracted"; \
+	   signoff sim benches/records.toml power_up --corner fast_hot,slow_cold --at rail=0,1 --samples 0 \
+	       --out build/power-up -j 2 2>&1 || echo "signoff sim exited with $$?"; } > doc/power_up.txt
+	@echo "wrote doc/power_up.txt"
+
+# The shorted and the 1 kOhm electrode at rail 1. The sequencer's over-rate
+# abort is not in the RTL yet, so these runs show the macro without it.
+electrode-faults: all
+	@mkdir -p build
+	@{ echo "Written by make electrode-faults: signoff sim benches/records.toml with the drawn cells extracted"; \
+	   for bench in electrode_short electrode_1k; do \
+	       echo; echo "== $$bench"; \
+	       signoff sim benches/records.toml $$bench --corner fast_hot,slow_cold --at rail=1 --samples 0 \
+	           --out build/electrode-faults/$$bench -j 2 2>&1 || echo "signoff sim exited with $$?"; \
+	   done; } > doc/electrode_faults.txt
+	@echo "wrote doc/electrode_faults.txt"
 
 clean:
 	rm -rf build

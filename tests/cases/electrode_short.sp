@@ -1,0 +1,71 @@
+FLECAM pulse into a shorted electrode
+*-------------------------------------------------------------------------------
+* electrode_short.sp    Whole pulse with the electrode as 0 Ohm
+*-------------------------------------------------------------------------------
+.param rail        = 1
+
+*------------------------------------------------------------------ supplies
+* Ramped from zero with VDD first, so that every latch starts from a defined
+* power-up instead of an operating point.
+* The sequencer and the input buffers have their own supply, so that
+* I(vdd) is the macro's alone.
+vdd      vdd           0  pwl(0 0 10n {vdd})
+vddh     vddh          0  pwl(0 0 10n 0 20n {vddh})
+vstim    vstim_source  0  pwl(0 0 10n 0 20n {1.0 + rail * (vddh - 1.0)})
+rstim    vstim_source  vstim  1
+cstim    vstim         0  100p
+vdig     vdig          0  pwl(0 0 10n {vdd})
+
+*------------------------------------------------------------------ references
+vref     vref_source   0  0.3
+rref     vref_source   vref  1k
+viref    iref_supply   0  {vdd}
+iiref    iref_supply   iref  10u
+riref    iref_supply   iref  10meg
+
+*------------------------------------------------------------------ clock and start
+vclk     clk_in    0  pulse(0 {vdd} 13n 100p 100p 24.9n 50n)
+vrst     rst_in    0  pwl(0 0 60n 0 60.1n {vdd})
+vstart   start_in  0  pwl(0 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0)
+xbclk    clk    clk_in    vdig  0  sg13g2_buf_2
+xbrst    rst_n  rst_in    vdig  0  sg13g2_buf_2
+xbstart  start  start_in  vdig  0  sg13g2_buf_2
+
+*------------------------------------------------------------------ sequencer
+xseq     clk rst_n start pkt pd short en run pol busy done error
++        count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
++        vdig 0   flecam_seq
+
+*------------------------------------------------------------------ electrode
+* Shorted: both terminals on one node, with their pads.
+cpad1    e     0     1p
+cpad2    e     0     1p
+
+*------------------------------------------------------------------ macro
+xdut     e  e  vstim iref vref pd run en pol short pkt vdd vddh 0   flecam
+
+.include ../../spice/flecam.spice
+.include ../../spice/flecam_seq.spice
+
+*------------------------------------------------------------------ analysis
+* The stop time allows for 64 packets a phase at up to 12 ns, plus wake and
+* drains. A pulse that never ends runs to it with EN still high.
+.save v(vdd) v(vstim_source) v(en) v(run) v(short) v(done) v(error) v(pkt) v(clk)
++     v(xdut.xcore.s1) v(xdut.xcore.s2) i(vstim)
++     v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
++     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+.tran 100p {1.2u + 128 * 12n} uic
+
+.control
+stop when v(done) > 0.6
+run
+let s1 = v(xdut.xcore.s1)
+let s2 = v(xdut.xcore.s2)
+write waves.raw s1 s2 v(vdd) v(vstim_source) v(en) v(run) v(short) v(done) v(error) v(pkt) v(clk)
++     i(vstim) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
++     v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+rusage time
+quit
+.endc
+
+.end
