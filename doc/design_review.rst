@@ -29,8 +29,11 @@ list in ``signoff/pending`` and is not yet made.
        toggle emits no PKT when RUN falls.
      - pulse bench figures ``packets_after_terminal`` (row
        ``terminal_overrun``) and ``count_error`` at every corner and rail.
-       The five-step clock-phase run and the sequencer testbench case are
-       pending.
+       ``make clock-phase`` (extracted core, typical, rail 1) put the
+       terminal PKT edge at six phases of the 50 ns clock, 3.3 to 46.6 ns
+       after the preceding clock edge, with 64 packets a phase, the pulse
+       complete and the residual within -0.031 to -0.019 pC at each. The
+       sequencer testbench case is pending.
    * - R2
      - The packet formula C VREF + I x loop delay ignores the low electrode
        pin on RET, about 1.2 pF, and over-predicts by 7 to 8 %.
@@ -64,8 +67,15 @@ list in ``signoff/pending`` and is not yet made.
      - An hv clamp on each unit-capacitor node, and sequencer aborts for
        over-rate and timeout.
      - clamp bench with a 0 Ohm electrode at rail 1 (row ``clamp_peak``, at
-       most 1.5 V on S1 and S2) at every corner. The 1 kOhm electrode runs
-       and the abort cases of the sequencer testbench are pending.
+       most 1.5 V on S1 and S2) at every corner. ``make electrode-faults``
+       (extracted core, rail 1, fast_hot and slow_cold) ran whole pulses into
+       a 0 Ohm and a 1 kOhm electrode before the over-rate abort existed. S1
+       and S2 peaked at 1.351 V at most and every pulse completed, but with
+       4.8 to 9.0 pC per packet. The most PKT edges in one clock period were
+       13 (0 Ohm, fast_hot), 17 (0 Ohm, slow_cold), 27 (1 kOhm, fast_hot) and
+       9 (1 kOhm, slow_cold), so a limit of 12 misses the last case. These
+       runs must be repeated with the abort, and its testbench cases are
+       pending.
    * - R6
      - A combinational terminal decode of the PKT counter glitches at
        multi-bit steps and reaches the clock domain unsynchronised.
@@ -84,8 +94,13 @@ list in ``signoff/pending`` and is not yet made.
      - ``level_shifter_en`` in the schematic, and a keeper (MN8) in every
        other shifter, which holds its output low while VDD is down. A scratch
        run at fast_hot, rail 1, with VDDH 200 ns ahead of VDD drew 9.2 nA
-       from VDDH (245 uA before the keeper). The recorded power-up run is
-       pending.
+       from VDDH (245 uA before the keeper). ``make power-up`` (extracted
+       core, fast_hot and slow_cold, both rails, VDD held at 0 V for 0.9 us
+       after VDDH and VSTIM settle, then ramped over 1 us) measured at most
+       8.3 nA from VDDH and 1.1 nA from VSTIM while VDD was down, and at
+       most 0.0022 pC through the electrode in either window. VDDH drew
+       28.3 pC (2.9 mA peak) during the VDD ramp at fast_hot, while the
+       shifters pass their threshold, none of which reached the electrode.
    * - R8
      - In power-down the IREF source has nowhere to go, rises or clamps into
        VDD and hides up to 10 uA of leakage.

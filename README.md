@@ -194,7 +194,12 @@ Runs too long for CI are make targets whose output is kept in `doc/`:
 `make -j 3 crossings` runs the loop, wake and standby benches at the crossing
 corners of `benches/records.toml` (`doc/crossings.txt`), and `make long-pulse`
 runs a 64-packet pulse from an electrode precharged to its voltage after 4095
-packets (`doc/long_pulse.txt`).
+packets (`doc/long_pulse.txt`). `make clock-phase` steps the electrode
+resistance so that the terminal PKT edge lands at six phases of the clock
+(`doc/clock_phase.txt`), `make power-up` brings VDDH and VSTIM up before VDD
+(`doc/power_up.txt`), and `make electrode-faults` runs whole pulses into a
+shorted and a 1 kOhm electrode (`doc/electrode_faults.txt`, decks in
+`tests/cases/`).
 
 ## 5. Repository
 
@@ -217,5 +222,6 @@ Netlists, layouts and the cosimulation library are built by make into `build/`.
 Every row not met and every part of the specification not built yet is listed
 in `signoff/pending`, which `make test` prints before the sign-off run. The
 main open parts are the error model with its Monte Carlo, the rest of the sequencer
-(aborts, testbench, reset test, OpenROAD flow), the circuit and logic faults,
-the recorded fault and power-up runs, and the datasheet.
+(aborts, testbench, reset test, OpenROAD flow), the circuit fault that moves a
+figure of the model, the logic fault, the electrode-fault runs with the
+over-rate abort, and the datasheet.
