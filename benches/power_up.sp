@@ -54,7 +54,7 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 
 *------------------------------------------------------------------ analysis
 .save v(vdd) v(vddh) v(vstim) v(e1) v(e2) v(emid) i(vdd) i(vddh) i(vstim)
-+     v(xdut.gen) v(xdut.gsh1) v(xdut.gsh2) v(xdut.xcore.s1) v(xdut.xcore.s2)
++     v(xdut.gen) v(xdut.genb) v(xdut.gsh1) v(xdut.gsh2) v(xdut.xcore.s1) v(xdut.xcore.s2)
 .tran 1n {run_end} uic
 
 .control
@@ -64,7 +64,7 @@ echo "vdd_start_s = $&vdd_start_s"
 echo "vdd_ramp_s = $&vdd_ramp_s"
 run
 write waves.raw v(vdd) v(vddh) v(vstim) v(e1) v(e2) v(emid) i(vdd) i(vddh) i(vstim)
-+     v(xdut.gen) v(xdut.gsh1) v(xdut.gsh2) v(xdut.xcore.s1) v(xdut.xcore.s2)
++     v(xdut.gen) v(xdut.genb) v(xdut.gsh1) v(xdut.gsh2) v(xdut.xcore.s1) v(xdut.xcore.s2)
 rusage time
 quit
 .endc

@@ -133,8 +133,8 @@ def electrode_fault_figures(waves, packets=64):
 def power_up_figures(waves, r_electrode, c_electrode, vdd_start, vdd_ramp):
     """Electrode charge and the delivered VSTIM and VDDH charge and current
     while the switch supply ramps, while VDD is down and while VDD ramps, and
-    the highest EN gate voltage until VDD is up. Charges are in pC and mean
-    currents in uA, positive out of the supply."""
+    the largest drive of either EN gate until VDD is up. Charges are in pC
+    and mean currents in uA, positive out of the supply."""
     time = vector(waves, "time")
     vddh = vector(waves, "vddh")
     level = crossings(time, vddh, 0.99 * float(vddh[-1]), rising=True)
@@ -162,7 +162,10 @@ def power_up_figures(waves, r_electrode, c_electrode, vdd_start, vdd_ramp):
             figures[f"{supply}_charge_{name}_pc"] = charge * 1e12
             figures[f"{supply}_mean_{name}_ua"] = charge / (stop - start) * 1e6
             figures[f"{supply}_peak_{name}_ua"] = float(np.abs(delivered[inside]).max()) * 1e6
+    # the EN switch is a transmission gate, so both of its gates are watched
     figures["en_gate_peak_v"] = float(vector(waves, "xdut.gen")[time <= ramped].max())
+    awake = (time >= settled) & (time <= ramped)
+    figures["en_pmos_drive_peak_v"] = float((vddh - vector(waves, "xdut.genb"))[awake].max())
     figures["electrode_held_change_pc"] = c_electrode * (value_at(time, held, ramped) - value_at(time, held, float(time[0]))) * 1e12
     return figures
 

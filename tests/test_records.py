@@ -224,6 +224,8 @@ def power_waves(vdd_start=1 * US, vdd_ramp=1 * US):
         "i(vstim)": -2e-6 * down - 5e-6 * ramp,
         "i(vddh)": np.full_like(time, -1e-6) - 30e-6 * window(time, 1500 * NS, 1510 * NS, 1.0),
         "v(xdut.gen)": 0.2 * window(time, 500 * NS, 510 * NS, 1.0) + 3.0 * window(time, 2100 * NS, 2200 * NS, 1.0),
+        "v(xdut.genb)": 3.6 * np.clip(time / (100 * NS), 0, 1) - 0.3 * window(time, 1200 * NS, 1210 * NS, 1.0)
+        - 3.0 * window(time, 2100 * NS, 2200 * NS, 1.0),
     }
 
 
@@ -249,6 +251,18 @@ def test_power_up_charges_and_currents():
 def test_power_up_en_gate_until_vdd_is_up():
     # the 3 V step at 2.1 us comes after the ramp and is not counted
     assert power_figures(power_waves())["en_gate_peak_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_power_up_en_pmos_drive_from_vddh():
+    # genb follows VDDH up, so its ramp is no drive; the 0.3 V dip at 1.2 us is
+    assert power_figures(power_waves())["en_pmos_drive_peak_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_power_up_without_en_pmos_gate_fails():
+    waves = power_waves()
+    del waves["v(xdut.genb)"]
+    with pytest.raises(MeasureError):
+        power_figures(waves)
 
 
 def test_power_up_run_that_starts_after_zero():
