@@ -24,6 +24,7 @@ module flecam_seq_top (
         .interphase_cycles (8'd2),
         .drain_cycles      (8'd2),
         .short_cycles      (8'd4),
+        .timeout_cycles    (8'd8),
         .pd                (pd),
         .short             (short),
         .en                (en),
