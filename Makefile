@@ -13,7 +13,7 @@ COSIM      := build/cosim/flecam_seq_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists cosim test pytest pulse crossings long-pulse clean
+.PHONY: all setup netlists cosim test pytest pulse crossings long-pulse clean logic reset-test flow
 
 all: netlists cosim layout
 
@@ -53,6 +53,30 @@ $(COSIM): $(SEQ_RTL)
 	rm -f $@
 	cd build/cosim && ngspice vlnggen $(SEQ_RTL:%=$(CURDIR)/%)
 	test -f $@
+
+#------------------------------------------------------------------ sequencer tests
+# Each builds into its own folder from the sources as they are, so that a
+# planted fault in a copy of the tree is always rebuilt. Tool output goes to a
+# log, and only the figures reach the terminal.
+LOGIC_DIR  ?= build/logic
+RESET_DIR  ?= build/reset
+LOGIC_TB   := tests/logic/sequencer_bench.cpp tests/logic/sequencer_model.cpp
+
+# The port named short matches a C++ keyword; Verilator renames it, so its
+# warning is turned off.
+logic:
+	@rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
+	@verilator --cc --exe --build -j 2 -O2 -Wall -Wno-SYMRSVDWORD --top-module flecam_seq \
+	    -CFLAGS "-std=c++20 -O2 -I$(CURDIR)/tests/logic" -Mdir $(LOGIC_DIR)/obj \
+	    $(CURDIR)/rtl/flecam_seq.sv $(LOGIC_TB:%=$(CURDIR)/%) -o sequencer_bench \
+	    > $(LOGIC_DIR)/build.log 2>&1 || { tail -30 $(LOGIC_DIR)/build.log; exit 1; }
+	@$(LOGIC_DIR)/obj/sequencer_bench
+
+reset-test:
+	@rm -rf $(RESET_DIR) && mkdir -p $(RESET_DIR)
+	@iverilog -g2012 -o $(RESET_DIR)/reset_test.vvp \
+	    rtl/flecam_seq_top.v rtl/flecam_seq.sv tests/logic/reset_test.sv
+	@vvp -n $(RESET_DIR)/reset_test.vvp
 
 #------------------------------------------------------------------ tests
 # Every configuration is run whole; signoff's exit status decides. The list of
