@@ -121,7 +121,11 @@ module flecam_seq #(
         endcase
 
         // aborts
-        if (overrate_sync && state != ABORT_OPEN && state != ABORT_SHORT && state != SLEEP)
+        // The over-rate synchroniser still holds the last abort through sleep
+        // and the first wake cycle, until the count clear reaches it, so wake
+        // is left out to keep that from aborting the next pulse.
+        if (overrate_sync && state != SLEEP && state != WAKE
+                && state != ABORT_OPEN && state != ABORT_SHORT)
             state_next = ABORT_OPEN;
         else if (timed_out && !terminal_sync)
             state_next = ABORT_OPEN;

@@ -35,6 +35,7 @@ struct Case {
     int64_t           pause_length = 0;
     bool              start_during = false;  // start edges while the pulse runs
     bool              start_held   = false;  // start stays high to the end
+    int               counted_max  = -1;     // an abort must come within this many packets
     Ending            ending       = Ending::complete;
 };
 
@@ -293,6 +294,10 @@ int Bench::run_case(const Case &test)
     case Ending::abort:
         if (!ended || !aborted || last.done || !last.short_electrode || !last.pd)
             fail(test, time_, "pulse not aborted: " + describe(last));
+        if (test.counted_max >= 0 && (counted_cathodic <= SequencerModel::rate_limit
+                                      || counted_cathodic + counted_anodic > test.counted_max))
+            fail(test, time_, "aborted after " + std::to_string(counted_cathodic) + " and "
+                              + std::to_string(counted_anodic) + " packets");
         break;
     case Ending::asleep:
         if (started || !last.done || last.error)
@@ -339,7 +344,9 @@ static std::vector<Case> case_list(std::mt19937_64 &random)
         cases.push_back(test);
     }
 
-    // over-rate: shorted and low-impedance electrodes
+    // over-rate: shorted and low-impedance electrodes, each followed by a
+    // healthy pulse. Below 50 ns / 13 every full clock period holds more than
+    // 12 packets, so the abort must come in the first or second one.
     for (int64_t period : {1800, 2500, 3000, 3700, 4000}) {
         for (int repeat = 0; repeat < 4; ++repeat) {
             Case test;
@@ -347,7 +354,13 @@ static std::vector<Case> case_list(std::mt19937_64 &random)
             test.period_min = test.period_max = period;
             test.jitter     = 0;
             test.ending     = Ending::abort;
+            if (period * (2 * SequencerModel::rate_limit + 2) <= 2 * clock_period)
+                test.counted_max = 2 * SequencerModel::rate_limit + 1;
             cases.push_back(test);
+
+            Case next;
+            next.name = "healthy_after_" + test.name;
+            cases.push_back(next);
         }
     }
 

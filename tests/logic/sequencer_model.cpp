@@ -73,8 +73,9 @@ void SequencerModel::clock_rise(bool start, const SequencerSettings &settings)
 
     // steps
     Step before = step_;
-    bool aborts = (overrate_known && step_ != Step::sleep && step_ != Step::abort_open
-                   && step_ != Step::abort_short)
+    bool active = step_ != Step::sleep && step_ != Step::wake
+               && step_ != Step::abort_open && step_ != Step::abort_short;
+    bool aborts = (overrate_known && active)
                || (timed_out && !terminal_known);
 
     if (aborts) {
