@@ -78,6 +78,10 @@ reset-test:
 	    rtl/flecam_seq_top.v rtl/flecam_seq.sv tests/logic/reset_test.sv
 	@vvp -n $(RESET_DIR)/reset_test.vvp
 
+# The stock OpenROAD flow, with its results, logs and objects in build/flow
+flow:
+	@sh flow/run_flow.sh
+
 #------------------------------------------------------------------ tests
 # Every configuration is run whole; signoff's exit status decides. The list of
 # open items is printed first, so that every run shows what is not met yet.
