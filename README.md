@@ -147,6 +147,35 @@ The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
 (`make pulse`, extracted core). It shows 64 packets up and 64 down, no packet
 after either terminal edge and the counter back at zero.
 
+### 2.2 Sequencer
+
+The sequencer (`rtl/flecam_seq.sv`) aborts a pulse in two cases. The
+over-rate abort counts PKT edges in the PKT domain, in two thermometer
+counters that take turns, each counting one clock period while the other is
+cleared. The edge after 12 counted edges in one clock period sets a flag that
+drops EN and RUN at once, as the terminal flag does. The timeout abort fires
+when no packet is counted for `timeout_cycles` clock periods of a phase (8 in
+the cosimulation top, 0 turns it off). Either abort opens EN, drops RUN,
+shorts the electrode for the short length, raises error and returns to sleep.
+The special cases are defined in the table below.
+
+| Case | Result |
+|---|---|
+| start during a pulse | ignored; a pulse starts only on a rising edge of start seen in sleep |
+| start held high | one pulse |
+| target of 0 | no wake-up; done rises at the next clock with error low |
+| target of 4095 | a whole pulse of 4095 packets a phase |
+| PKT edges after the terminal count | not counted |
+| target changed during a pulse | no effect; the target is taken at start |
+
+The Verilator testbench (`make logic`, bench `logic`) runs 355 cases against a
+C++ reference model, with PKT periods of 8 to 35 ns at random phase, and gave
+no failure. The Icarus reset test (`make reset-test`, bench `reset`) found no
+unknown output. The stock OpenROAD flow (`make flow`, bench `flow`) routed the
+sequencer with no violation, and the worst slack with a 5 % derate was
+0.13 ns (hold, fast corner; setup 1.91 ns at the slow corner). These figures are from `signoff sim` runs of the
+logic, reset and flow benches of 2026-12-22.
+
 ## 3. Pins
 
 The macro pins are listed below. Digital inputs are 1.2 V and come from the
