@@ -148,8 +148,8 @@ power-up: all
 	       --out build/power-up -j 2 2>&1 || echo "signoff sim exited with $$?"; } > doc/power_up.txt
 	@echo "wrote doc/power_up.txt"
 
-# The shorted and the 1 kOhm electrode at rail 1. The sequencer's over-rate
-# abort is not in the RTL yet, so these runs show the macro without it.
+# The shorted and the 1 kOhm electrode at rail 1, with the over-rate and
+# timeout aborts of the sequencer.
 electrode-faults: all
 	@mkdir -p build
 	@{ echo "Written by make electrode-faults: signoff sim benches/records.toml with the drawn cells extracted"; \

@@ -68,14 +68,16 @@ list in ``signoff/pending`` and is not yet made.
        over-rate and timeout.
      - clamp bench with a 0 Ohm electrode at rail 1 (row ``clamp_peak``, at
        most 1.5 V on S1 and S2) at every corner. ``make electrode-faults``
-       (extracted core, rail 1, fast_hot and slow_cold) ran whole pulses into
-       a 0 Ohm and a 1 kOhm electrode before the over-rate abort existed. S1
-       and S2 peaked at 1.351 V at most and every pulse completed, but with
-       4.8 to 9.0 pC per packet. The most PKT edges in one clock period were
-       13 (0 Ohm, fast_hot), 17 (0 Ohm, slow_cold), 27 (1 kOhm, fast_hot) and
-       9 (1 kOhm, slow_cold), so a limit of 12 misses the last case. These
-       runs must be repeated with the abort, and its testbench cases are
-       pending.
+       (extracted core, rail 1, fast_hot and slow_cold, with the over-rate
+       abort in the RTL) runs whole pulses into a 0 Ohm and a 1 kOhm
+       electrode. S1 and S2 peaked at 1.351 V at most. The over-rate abort
+       ended the cathodic phase after 13 packets (31 to 50 ns) with error raised
+       for the 0 Ohm electrode at both corners and for the 1 kOhm electrode
+       at fast_hot. The 1 kOhm electrode at slow_cold gives 9 packets a
+       clock period, as many as a healthy electrode at fast_hot, so the pulse
+       completed with 64 packets a phase and 6.9 pC a packet (440 pC a phase
+       against 154 to 186 pC for the 10 kOhm electrode). The rate limit
+       cannot tell these apart, and the case stays open.
    * - R6
      - A combinational terminal decode of the PKT counter glitches at
        multi-bit steps and reaches the clock domain unsynchronised.
