@@ -9,7 +9,7 @@ JOBS       ?= $(shell nproc)
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-COSIM      := build/cosim/flecam_seq_top.so
+COSIM      := build/cosim/flecam_seq_top.so build/cosim/flecam_seq_model_top.so
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -43,15 +43,14 @@ build/xschem/%.spice: xschem/%.sch
 #------------------------------------------------------------------ cosim
 # vlnggen builds in its working folder and names the library after the first
 # .v file, so the top goes first. It exits 0 on a failed build, hence the test.
-SEQ_RTL    := rtl/flecam_seq_top.v rtl/flecam_seq.sv
-
+# The model bench runs an 8-packet pulse on its own top, built the same way.
 cosim: $(COSIM)
 
-$(COSIM): $(SEQ_RTL)
-	verilator --lint-only -Wall --top-module flecam_seq_top $(SEQ_RTL)
+build/cosim/%.so: rtl/%.v rtl/flecam_seq.sv
+	verilator --lint-only -Wall --top-module $* $^
 	@mkdir -p build/cosim
 	rm -f $@
-	cd build/cosim && ngspice vlnggen $(SEQ_RTL:%=$(CURDIR)/%)
+	cd build/cosim && ngspice vlnggen $(^:%=$(CURDIR)/%)
 	test -f $@
 
 #------------------------------------------------------------------ tests
