@@ -51,7 +51,7 @@ class Run:
         (folder / "run.sp").write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
         return folder
 
-    def simulate(self, name, levels=(), replace=None):
+    def simulate(self, name, levels=(), replace=None, stopped=False):
         folder = self.deck(name, levels, replace)
         spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         if not spiceinit.is_file():
@@ -66,6 +66,11 @@ class Run:
         self.cpu_seconds += cpu_seconds(text)
         if status != 0 or _failed(text):
             raise MeasureError(f"block run {name} failed (see {folder / 'run.log'})")
+        # A run ended by its stop condition says it was interrupted, and any other end is a failure.
+        if stopped and not re.search(r"condition met: stop", text):
+            raise MeasureError(f"block run {name} never met its stop condition")
+        if not stopped and re.search(r"simulation interrupted", text):
+            raise MeasureError(f"block run {name} was interrupted")
         return folder
 
     def _level(self, level, folder, replace):
@@ -81,6 +86,14 @@ class Run:
         return target
 
 
+def rail():
+    return float(_required("SIGNOFF_RAIL"))
+
+
+def vddh():
+    return float(_required("SIGNOFF_VDDH"))
+
+
 def _required(name):
     value = os.environ.get(name)
     if not value:
@@ -89,7 +102,7 @@ def _required(name):
 
 
 # ngspice exits 0 after many errors, so the log is read too.
-FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted"
+FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix"
                       r"|could not find|unknown subckt|no such vector|run simulation\(s\) aborted",
                       re.IGNORECASE | re.MULTILINE)
 
@@ -127,7 +140,7 @@ PACKET_NODES = {
     "e1": "e1", "e2": "e2", "emid": "emid", "top": "xdut.top", "ret": "xdut.ret", "gen": "xdut.gen",
     "s1": "xdut.xcore.s1", "s2": "xdut.xcore.s2", "c1": "xdut.xcore.c1", "c2": "xdut.xcore.c2",
     "gst1": "xdut.xcore.gst1", "gst2": "xdut.xcore.gst2",
-    "grs1": "xdut.xcore.grs1", "grs2": "xdut.xcore.grs2",
+    "grs1": "xdut.xcore.grs1", "grs2": "xdut.xcore.grs2", "pkt_seq": "pkt_seq",
 }
 
 
@@ -141,10 +154,10 @@ def packet_vectors(waves):
 
 
 def packet_parameters(waves, r_electrode, capacitance, first_swap=3):
-    """Parameters of the steady packet, the first packet and the drain, from a
-    run with EN and RUN held high for some packets and then dropped together.
-
-    capacitance is the unit capacitor's value at this corner, from its own block run."""
+    """Parameters of the steady packet of each path, the first packet, the
+    terminal delay and the drain, from a run with EN and RUN held high for
+    some packets and then dropped together. capacitance is the unit
+    capacitor's value of each path at this corner, from its own block run."""
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
     current = (waves["e1"] - waves["emid"]) / r_electrode
@@ -159,58 +172,55 @@ def packet_parameters(waves, r_electrode, capacitance, first_swap=3):
     sensed = [waves["s1"], waves["s2"]]
     steer = [waves["gst1"], waves["gst2"]]
 
-    # steady packets: trip level, t_off, plate charge at the ST opening, injection
-    trip_levels, offs, plate_charges, injections, currents = [], [], [], [], []
+    # steady packets of each path
+    trip_levels, offs, injections = ([], []), ([], []), ([], [])
     for when, path in swaps[first_swap - 1:-1]:
         opened = _after(crossings(time, steer[path], SWITCH_ON, rising=False), when, "ST opening")
-        offs.append(opened - when)
-        trip_levels.append(value_at(time, sensed[path], when))
-        currents.append(abs(value_at(time, current, when)))
-        plate = value_at(time, plates[path], opened)
-        plate_charges.append(capacitance * plate)
+        offs[path].append(opened - when)
+        trip_levels[path].append(value_at(time, sensed[path], when))
         # The plate settles within 0.2 ns of its ST opening, before RS closes
         # (break_margin above 0.2 ns), so the step there is the injected charge.
+        plate = value_at(time, plates[path], opened)
         settled = value_at(time, plates[path], opened + 0.2e-9)
-        injections.append(capacitance * (plate - settled))
+        injections[path].append(capacitance[path] * (plate - settled))
+    if not all(offs):
+        raise MeasureError("steady packets seen on one path only")
     first, last = swaps[first_swap - 1][0], swaps[-1][0]
     packets = len(swaps) - first_swap
     steady = abs(integrate(time, current, first, last)) / packets
+    steady_current = abs(integrate(time, current, first, last)) / (last - first)
 
-    # first packet: charge from EN closing to the first ST opening, against a steady packet
-    opened = _after(crossings(time, steer[swaps[0][1]], SWITCH_ON, rising=False), swaps[0][0], "first ST opening")
+    # first packet, from EN closing to its ST opening
+    opened = _after(crossings(time, steer[swaps[0][1]], SWITCH_ON, rising=False), swaps[0][0],
+                    "first ST opening")
     first_charge = abs(integrate(time, current, start, opened))
     ret_level = value_at(time, waves["ret"], opened - 0.05e-9)
 
-    # drain: charge after the EN switch opens, until the end of the run
+    # trip to PKT at the sequencer's output buffer
+    rises = crossings(time, waves["pkt_seq"], vdd / 2, rising=True)
+    pkt_delays = [_after(rises, when, "PKT edge") - when for when, _ in swaps[first_swap - 1:-1]]
+
+    # EN pin to EN switch opening, then the drain to the end of the run
     gate_falls = crossings(time, waves["gen"], 0.5 * float(np.median(waves["vstim"])), rising=False)
     gate_falls = gate_falls[gate_falls > stop - 1e-9]
     if not len(gate_falls):
         raise MeasureError("EN switch never opens")
     opened_en = float(gate_falls[0])
-    held = waves["emid"] - waves["e2"]
-    high = value_at(time, waves["e2"], opened_en) - value_at(time, held, opened_en) * 0
     drain = abs(integrate(time, current, opened_en, float(time[-1])))
-    after = abs(value_at(time, waves["e2"], float(time[-1])) - value_at(time, waves["e1"], float(time[-1])))
-    high_capacitance = drain / max(high - after, 1e-3)
-
-    # terminal: last trip to the EN switch opening, and charge in between
-    last_trip = max(when for when, _ in measure.trips(waves, time) if when < opened_en)
-    t_terminal_en = opened_en - float(np.interp(stop, time, time))
+    high = value_at(time, waves["e2"], opened_en) - value_at(time, waves["e1"], float(time[-1]))
 
     return {
-        "trip_level_v": float(np.mean(trip_levels)),
-        "t_off_s": float(np.mean(offs)),
-        "plate_charge_c": float(np.mean(plate_charges)),
-        "injection_c": float(np.mean(injections)),
-        "current_a": float(np.mean(currents)),
+        "trip_level_v": [float(np.mean(levels)) for levels in trip_levels],
+        "t_off_s": [float(np.mean(values)) for values in offs],
+        "injection_c": [float(np.mean(values)) for values in injections],
         "steady_packet_c": steady,
+        "steady_current_a": steady_current,
         "first_packet_c": first_charge,
         "ret_level_v": ret_level,
+        "pkt_delay_s": float(np.mean(pkt_delays)),
+        "en_delay_s": opened_en - stop,
         "drain_c": drain,
         "high_level_v": high,
-        "high_capacitance_f": high_capacitance,
-        "en_delay_s": t_terminal_en,
-        "last_trip_s": last_trip,
     }
 
 

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 # Section numbers refer to the error model document (doc/error_model.rst).
 
-import math
 from dataclasses import dataclass, replace
 
 VREF = 0.3                 # V
@@ -69,6 +68,21 @@ def packet_charge(parameters, path, amps):
     return ((c + cs) * path.trip_level
             + amps * ((c + cs) * path.t_off - path.sense_ohm * c * c) / ctot
             - path.injection)
+
+
+def sensed_farad(parameters, steady, amps):
+    """C_S that makes the steady packet of path 1 equal the block run's, at its current (section 2)."""
+    path = parameters.paths[0]
+    c, resistance = path.unit_farad, path.sense_ohm
+    # Q = (C + C_S) (V + I t_off / C_tot) - I R C^2 / C_tot - Q_inj, solved for C_S with C_tot fixed
+    ctot = c + parameters.low_farad
+    level = path.trip_level + amps * path.t_off / ctot
+    return (steady + path.injection + amps * resistance * c * c / ctot) / level - c
+
+
+def first_farad(parameters, first, steady):
+    """Capacitance that the first packet charges from zero beyond a steady one (section 4.1)."""
+    return (first - steady) / parameters.ret_level
 
 
 def first_packet(parameters):
@@ -172,3 +186,32 @@ def corrected_packets(parameters, target, most=4095):
         if best is None or abs(charge - target) < abs(best[1] - target):
             best = (count, charge)
     return best
+
+
+# ------------------------------------------------------------------ parameters from block runs
+
+def sensed_farad(parameters, steady_charge, amps, most=2e-12):
+    """C_S for which the packet term of section 2 gives the steady packet that the
+    packet run delivered at its current, averaged over both paths (section 2.1)."""
+    def mismatch(farad):
+        trial = replace(parameters, sensed_farad=farad)
+        charges = [packet_charge(trial, path, amps) for path in trial.paths]
+        return sum(charges) / len(charges) - steady_charge
+
+    low, high = 0.0, most
+    if mismatch(low) > 0 or mismatch(high) < 0:
+        raise ValueError(f"no sensed capacitance within 0 to {most:.3g} F gives {steady_charge:.4g} C")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mismatch(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def first_farad(parameters, first_charge, steady_charge):
+    """Capacitance charged from zero by the first packet beyond a steady one (section 4.1)."""
+    if not parameters.ret_level > 0:
+        raise ValueError("RET level at the first packet must be positive")
+    return (first_charge - steady_charge) / parameters.ret_level

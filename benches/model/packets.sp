@@ -4,7 +4,7 @@ FLECAM packet parameters for the error model
 *-------------------------------------------------------------------------------
 .param r_electrode = 10k
 .param c_electrode = 100n
-.param t_drop      = {100n + 8 * (12n + 28n * (1 - rail))}
+.param t_drop      = {60n + 8 * (12n + 28n * (1 - rail))}
 .csparam electrode_ohm   = {r_electrode}
 .csparam electrode_farad = {c_electrode}
 
@@ -24,13 +24,13 @@ iiref    iref_supply   iref  10u
 riref    iref_supply   iref  10meg
 
 *------------------------------------------------------------------ controls
-* Wake at 40 ns, short released at 60 ns, EN and RUN from 100 ns to t_drop.
+* Wake at 25 ns, short released at 40 ns, EN and RUN from 60 ns to t_drop.
 * EN and RUN fall together, as the terminal flag drops them, and the rest of
 * the run shows the drain of the high electrode pin.
-vpd      pd_in     0  pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vshort   short_in  0  pwl(0 {vdd} 60n {vdd} 60.1n 0)
-ven      en_in     0  pwl(0 0 100n 0 100.1n {vdd} {t_drop} {vdd} {t_drop + 0.1n} 0)
-vrun     run_in    0  pwl(0 0 100n 0 100.1n {vdd} {t_drop} {vdd} {t_drop + 0.1n} 0)
+vpd      pd_in     0  pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vshort   short_in  0  pwl(0 {vdd} 40n {vdd} 40.1n 0)
+ven      en_in     0  pwl(0 0 60n 0 60.1n {vdd} {t_drop} {vdd} {t_drop + 0.1n} 0)
+vrun     run_in    0  pwl(0 0 60n 0 60.1n {vdd} {t_drop} {vdd} {t_drop + 0.1n} 0)
 vpol     pol_in    0  0
 xbpd     pd     pd_in     vdig  0  sg13g2_buf_2
 xbshort  short  short_in  vdig  0  sg13g2_buf_2
@@ -61,7 +61,7 @@ cseq     pkt_seq  0  5f
 +     v(xdut.xcore.gst1) v(xdut.xcore.gst2) v(xdut.xcore.grs1) v(xdut.xcore.grs2)
 +     v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2)
 +     v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2) v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2)
-.tran 100p {t_drop + 120n} uic
+.tran 100p {t_drop + 80n} uic
 
 .control
 echo "electrode_ohm = $&electrode_ohm"
