@@ -24,6 +24,7 @@ module flecam_seq_model_top (
         .interphase_cycles (8'd1),
         .drain_cycles      (8'd2),
         .short_cycles      (8'd1),
+        .timeout_cycles    (8'd8),
         .pd                (pd),
         .short             (short),
         .en                (en),
