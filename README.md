@@ -47,23 +47,27 @@ are simulated as extracted by Magic with wiring capacitance, and the bias
 block, the bridge with its shifters and drivers, and the sequencer from their
 schematics. The schematic column gives the earlier sign-off run of the same
 benches on the schematic netlists with estimated wire loads, before the core
-was drawn. The error model does not exist yet.
+was drawn. The rows of the error model, the sequencer benches and the flow
+are from `signoff sim` runs of the model, mc, logic, reset and flow benches
+of 2026-12-22 on the extracted core; the whole sign-off run has not been
+repeated since they were added.
 
 | Row | Limit | Worst, extracted core | Where | Schematic | Status |
 |---|---|---|---|---|---|
 | loop_delay | at most 5 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | met |
 | swap_gap | at most 1 ns | 0 ns | every corner and rail | 0 ns | met |
 | residual | -4 to 4 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met |
-| residual_mismatch | -4 to 4 pC (3 sigma) | not measured | | | open, no error model |
+| residual_mismatch | -4 to 4 pC (3 sigma) | -0.011 pC | typical, rail 1, 30 samples | | met |
 | wake_time | at most 1000 ns | 5.03 ns | slow_cold | 3.99 ns | met |
 | wake_spurious | 0 | 0 | every corner | 0 | met |
 | powerdown_current | at most 1 uA | 0.451 uA | fast_hot | 0.452 uA | met |
 | pulsing_power | at most 1.4 mW | 0.914 mW | typical, rail 1 | 0.905 mW | met |
-| model_delivered | -3 to 3 % | not measured | | | open, no error model |
+| model_delivered | -3 to 3 % | -0.51 % | fast_hot, rail 1 | | met |
 | pulse_count | 0 | 0 | typical, both rails | 0 | met |
 | pulse_complete | 1 | 1 | every corner and rail | 1 | met |
-| logic_bench, logic_reset | 0 | not measured | | | open, not built |
-| flow_violations, flow_slack | 0, at least 0 ns | not measured | | | open, not built |
+| logic_bench, logic_reset | 0 | 0, 0 | no corners | | met |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.13 ns | fast corner, hold | | met |
+| model_residual_4095 (project) | -4 to 4 pC | -15.1 pC | typical, rail 1 (model) | | open |
 | loop_delay_stretch | at most 3 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | missed (stretch, gates nothing) |
 | residual_stretch | -1 to 1 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met (stretch) |
 | break_margin (project) | at least 0 ns | 0.247 ns | fast_hot, rail 0 | 0.220 ns | met |
@@ -268,7 +272,9 @@ Netlists, layouts and the cosimulation library are built by make into `build/`.
 
 Every row not met and every part of the specification not built yet is listed
 in `signoff/pending`, which `make test` prints before the sign-off run. The
-main open parts are the error model with its Monte Carlo, the rest of the sequencer
-(aborts, testbench, reset test, OpenROAD flow), the circuit fault that moves a
-figure of the model, the logic fault, the electrode-fault runs with the
-over-rate abort, and the datasheet.
+main open parts are the delivery sweep and the document of the error model,
+a model of the current term that meets the precharged long-pulse check, the
+injection at the phase edges of each polarity in the Monte Carlo, the comparator
+noise estimate, the circuit fault that moves a figure of the model, the 1 kOhm
+electrode at slow_cold that the over-rate abort does not catch, and the
+datasheet.
