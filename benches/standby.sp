@@ -17,9 +17,13 @@ vdig     vdig          0  pwl(0 0 10n {vdd})
 *------------------------------------------------------------------ references
 vref     vref_source   0  0.3
 rref     vref_source   vref  1k
+* IREF comes from a PMOS mirror on its own supply, as from a reference
+* block, so that the pin takes no current once the macro lifts it to VDD.
 viref    iref_supply   0  {vdd}
-iiref    iref_supply   iref  10u
-riref    iref_supply   iref  10meg
+iiref    iref_diode    0  10u
+xmref    iref_diode    iref_diode  iref_supply  iref_supply  sg13_lv_pmos  w=8u l=2u ng=1 m=1
+xmout    iref_out      iref_diode  iref_supply  iref_supply  sg13_lv_pmos  w=8u l=2u ng=1 m=1
+vipin    iref_out      iref  0
 
 *------------------------------------------------------------------ controls
 * Asleep as in the sequencer's sleep state: PD and SHORT high.
@@ -53,14 +57,19 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 
 *------------------------------------------------------------------ measures
 * Source currents are negative when a supply delivers, hence the sign change.
+* The IREF pin's current flows into the macro through vipin and counts with
+* VDD and VDDH.
 .meas tran i_vdd   avg i(vdd)   from=1.5u to=2u
 .meas tran i_vddh  avg i(vddh)  from=1.5u to=2u
 .meas tran i_vstim avg i(vstim) from=1.5u to=2u
+.meas tran i_pin   avg i(vipin) from=1.5u to=2u
 .meas tran v_iref  avg v(iref)  from=1.5u to=2u
+.meas tran v_vdd   avg v(vdd)   from=1.5u to=2u
 .meas tran idd_vdd_ua   param='-i_vdd * 1e6'
 .meas tran idd_vddh_ua  param='-i_vddh * 1e6'
 .meas tran idd_vstim_ua param='-i_vstim * 1e6'
-.meas tran idd_ua       param='-(i_vdd + i_vddh) * 1e6'
-.meas tran iref_v       param='v_iref'
+.meas tran iref_ua      param='i_pin * 1e6'
+.meas tran idd_ua       param='(i_pin - i_vdd - i_vddh) * 1e6'
+.meas tran iref_below_vdd_mv param='(v_vdd - v_iref) * 1e3'
 
 .end

@@ -23,9 +23,13 @@ vdig     vdig          0  pwl(0 0 10n {vdd})
 *------------------------------------------------------------------ references
 vref     vref_source   0  0.3
 rref     vref_source   vref  1k
+* IREF comes from a PMOS mirror on its own supply, as from a reference
+* block, so that the pin takes no current once the macro lifts it to VDD.
 viref    iref_supply   0  {vdd}
-iiref    iref_supply   iref  10u
-riref    iref_supply   iref  10meg
+iiref    iref_diode    0  10u
+xmref    iref_diode    iref_diode  iref_supply  iref_supply  sg13_lv_pmos  w=8u l=2u ng=1 m=1
+xmout    iref_out      iref_diode  iref_supply  iref_supply  sg13_lv_pmos  w=8u l=2u ng=1 m=1
+vipin    iref_out      iref  0
 
 *------------------------------------------------------------------ clock and start
 vclk     clk_in    0  pulse(0 {vdd} 13n 100p 100p 24.9n 50n)
