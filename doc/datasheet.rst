@@ -54,8 +54,9 @@ The blocks are listed below.
      - Function
    * - bias
      - sg13_lv
-     - Mirrors IREF to both comparators. In power-down IREF is steered to
-       VSS and every branch after it is cut.
+     - Mirrors IREF to both comparators. In power-down the reference
+       current is cut, the pin is lifted to VDD and every branch after it
+       is cut.
    * - comparator (2)
      - sg13_lv
      - PMOS-input preamplifier and cross-coupled regenerative load, about
@@ -112,7 +113,8 @@ are 1.2 V and come from the sequencer.
      - stimulation rail
    * - IREF
      - input
-     - reference current, sunk by the macro, steered to VSS in power-down
+     - reference current, sunk by the macro while awake; cut in
+       power-down, with the pin lifted to VDD
    * - VREF
      - input
      - comparator threshold

@@ -21,6 +21,8 @@ from measure import (MeasureError, bus_value, crossings, high_windows,  # noqa: 
 EDGE_SLACK = 0.1       # share of VDD that re-arms a logic edge
 TERMINAL_LAG = 5e-9    # s, from EN falling back to the last PKT edge it may still belong to
 SETTLE = 100e-9        # s, after the switch supply reaches its level
+NOMINAL_PACKET = 8e-12 * 0.3   # C, unit capacitor times VREF
+METERED_SPREAD = 0.1   # share of the nominal packet that still counts as metered
 PHASES = ("cathodic", "anodic")
 
 
@@ -125,6 +127,16 @@ def electrode_fault_figures(waves, packets=64):
     figures["error_seen"] = int(vector(waves, "error").max() > vdd / 2)
     figures["complete"] = int(counted["cathodic"] == packets and counted["anodic"] == packets
                               and figures["count_at_end"] == 0 and figures["done"] == 1)
+
+    # An electrode whose current lifts S above VREF as soon as a path closes
+    # trips at once, and each packet then holds the current times the loop
+    # delay, about a third above the nominal packet where this first happens.
+    total = sum(counted.values())
+    if total:
+        delivered = sum(figures[f"vstim_charge_{phase}_pc"] for phase in PHASES if counted[phase])
+        figures["charge_per_packet_pc"] = delivered / total
+    figures["metered"] = int(figures["complete"] == 1 and figures["error_seen"] == 0 and total > 0
+                             and abs(figures["charge_per_packet_pc"] * 1e-12 / NOMINAL_PACKET - 1) <= METERED_SPREAD)
     return figures
 
 

@@ -188,6 +188,48 @@ def test_fault_pulse_that_never_ends():
     assert figures["complete"] == 0
 
 
+def metered_waves(packet_pc, error=False):
+    """The completing pulse with the supply current set so that each phase
+    delivers packet_pc for each of its 64 packets."""
+    waves = fault_waves()
+    time = waves["time"]
+    cathodic = 64 * packet_pc * 1e-12 / (166 * NS)
+    anodic = 64 * packet_pc * 1e-12 / (640 * NS)
+    waves["i(vstim)"] = -cathodic * window(time, 200 * NS, 366 * NS, 1.0) - anodic * window(time, 1000 * NS, 1640 * NS, 1.0)
+    if error:
+        waves["v(error)"] = window(time, 1700 * NS, 1800 * NS)
+    return waves
+
+
+def test_fault_nominal_packets_are_metered():
+    figures = records.electrode_fault_figures(metered_waves(2.4))
+    assert figures["charge_per_packet_pc"] == pytest.approx(2.4, rel=2e-3)
+    assert figures["metered"] == 1
+
+
+def test_fault_packets_a_third_large_are_not_metered():
+    figures = records.electrode_fault_figures(metered_waves(3.2))
+    assert figures["charge_per_packet_pc"] == pytest.approx(3.2, rel=2e-3)
+    assert figures["metered"] == 0
+
+
+def test_fault_metered_spread_on_either_side():
+    assert records.electrode_fault_figures(metered_waves(2.2))["metered"] == 1
+    assert records.electrode_fault_figures(metered_waves(2.6))["metered"] == 1
+    assert records.electrode_fault_figures(metered_waves(2.1))["metered"] == 0
+    assert records.electrode_fault_figures(metered_waves(2.7))["metered"] == 0
+
+
+def test_fault_aborted_pulse_is_not_metered():
+    figures = records.electrode_fault_figures(metered_waves(2.4, error=True))
+    assert figures["error_seen"] == 1
+    assert figures["metered"] == 0
+
+
+def test_fault_pulse_that_never_ends_is_not_metered():
+    assert records.electrode_fault_figures(fault_waves(anodic=False))["metered"] == 0
+
+
 def test_fault_without_enable_fails():
     waves = fault_waves()
     waves["v(en)"] = np.zeros_like(waves["time"])

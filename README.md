@@ -190,7 +190,7 @@ sequencer.
 | VDD, VDDH, VSS | supply | 1.08 to 1.32 V core, 3.0 to 3.6 V switch supply, ground. VDD must be up before VDDH and VSTIM. |
 | VSTIM | supply | stimulation rail, 1.0 V up to VDDH and never above it |
 | E1, E2 | analog | electrode terminals |
-| IREF | input | 10 uA reference current, sunk by the macro, steered to VSS in power-down |
+| IREF | input | 10 uA reference current sunk by the macro while awake, near 0.5 V. In power-down the macro cuts it and lifts the pin to VDD, so that a reference mirrored from VDD delivers nothing. |
 | VREF | input | comparator threshold, 0.3 V |
 | PD | input | high puts the analog blocks to sleep |
 | RUN | input | high lets the toggle meter, low resets both capacitors and selects path 1 |
