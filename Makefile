@@ -147,16 +147,21 @@ power-up: all
 	       --out build/power-up -j 2 2>&1 || echo "signoff sim exited with $$?"; } > doc/power_up.txt
 	@echo "wrote doc/power_up.txt"
 
-# The shorted and the 1 kOhm electrode at rail 1, with the over-rate and
-# timeout aborts of the sequencer.
+# The shorted electrode, and electrodes of 1 to 10 kOhm with 100 nF at every
+# corner, at rail 1, with the over-rate and timeout aborts of the sequencer.
+ELECTRODE_OHMS := 1000,2000,3000,4000,5000,6000,7000,8000,9000,10000
+
 electrode-faults: all
 	@mkdir -p build
 	@{ echo "Written by make electrode-faults: signoff sim benches/records.toml with the drawn cells extracted"; \
-	   for bench in electrode_short electrode_1k; do \
-	       echo; echo "== $$bench"; \
-	       signoff sim benches/records.toml $$bench --corner fast_hot,slow_cold --at rail=1 --samples 0 \
-	           --out build/electrode-faults/$$bench -j 2 2>&1 || echo "signoff sim exited with $$?"; \
-	   done; } > doc/electrode_faults.txt
+	   echo; echo "== electrode_short"; \
+	   signoff sim benches/records.toml electrode_short --corner typical,slow_cold,fast_hot --at rail=1 --samples 0 \
+	       --out build/electrode-faults/electrode_short -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
+	   echo; echo "== electrode_range"; \
+	   signoff sim benches/records.toml electrode_range --corner typical,slow_cold,fast_hot --at rail=1 \
+	       --at r_electrode=$(ELECTRODE_OHMS) --samples 0 \
+	       --out build/electrode-faults/electrode_range -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
+	 } > doc/electrode_faults.txt
 	@echo "wrote doc/electrode_faults.txt"
 
 clean:
