@@ -62,7 +62,7 @@ The blocks are listed below.
        100 uA, output forced low in power-down.
    * - clamp (2)
      - sg13_hv
-     - Holds S1 and S2 below 1.5 V with a shorted electrode.
+     - Holds S1 and S2 below 1.32 V with a shorted electrode, with an onset near 1.1 V.
    * - toggle
      - sg13_lv
      - Path state set by CMP1 and cleared by CMP2, one PKT edge per swap.

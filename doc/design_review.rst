@@ -67,7 +67,7 @@ list in ``signoff/pending`` and is not yet made.
      - An hv clamp on each unit-capacitor node, and sequencer aborts for
        over-rate and timeout.
      - clamp bench with a 0 Ohm electrode at rail 1 (row ``clamp_peak``, at
-       most 1.5 V on S1 and S2) at every corner. ``make electrode-faults``
+       most 1.32 V on S1 and S2) at every corner. ``make electrode-faults``
        (extracted core, rail 1, fast_hot and slow_cold, with the over-rate
        abort in the RTL) runs whole pulses into a 0 Ohm and a 1 kOhm
        electrode. S1 and S2 peaked at 1.351 V at most. The over-rate abort
@@ -209,10 +209,11 @@ section 4 and of the sign-off run of this tree.
      - With a 0 Ohm electrode S jumps by I R when a path closes and was
        estimated to reach 1.8 V before the swap.
      - moderate
-     - The clamp sits on S.
-     - row ``clamp_peak``: 0.91 V at slow_cold to 1.28 V at fast_hot, rail 1. S stays below the clamp's onset of about
-       1.4 V at every corner, so the clamp never acts there and its speed is
-       not exercised. The estimate of 1.8 V was not reproduced.
+     - The clamp sits on S, and a capacitive step detector turns it on.
+     - row ``clamp_peak``: 0.98 V at slow_cold to 1.14 V at fast_hot, rail 1
+       (extracted core). The clamp's gate passes 0.8 V within 0.31 to 0.48 ns
+       of S passing 0.9 V at fast_hot. The estimate of 1.8 V was not
+       reproduced.
 
 4. Repairs of the first landing
 -------------------------------

@@ -78,7 +78,7 @@ repeated since they were added.
 | loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.80 ns | slow_cold, rail 0 | 4.05 ns | met |
 | comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -20.0 to 21.4 mV | typical | -15.2 to 15.7 mV | met |
 | wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | 0 | met |
-| clamp_peak (project) | at most 1.5 V | 1.35 V | fast_hot, rail 1 | 1.28 V | met |
+| clamp_peak (project) | at most 1.32 V | 1.14 V | fast_hot, rail 1 | | met |
 | comparator_delay (project) | at most 1.4 ns | 1.60 ns | slow_cold | 1.23 ns | open |
 | iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | same | met |
 | stress_lv (project) | at most 1.32 V | 1.3220 V | fast_hot, rail 0 | 1.3233 V | open |
@@ -97,6 +97,21 @@ extracted layout against its 1.4 ns budget, while the loop it feeds holds with
 39 % margin. The two stress rows miss by 2.0 mV and 10.1 mV at fast_hot, where
 VDD and VDDH equal the limits. These four rows stay open with their causes and
 attempts in `signoff/pending`.
+
+The clamp was redrawn after that run, and the `clamp_peak` row now holds S1
+and S2 to the 1.32 V that the thin-oxide stress rating allows the comparator
+input. Its figures are from `signoff sim` runs of the clamp bench on the
+extracted core of this tree, 1.05 V at typical, 0.98 V at slow_cold and
+1.14 V at fast_hot (1.15 V at fast_cold and 0.96 V at fast_hot_low, recorded
+outside CI). A capacitive step detector lifts the clamp's gate above 0.8 V
+within 0.5 ns of S passing 0.9 V at fast_hot, and a level detector behind
+3 MOhm of rhigh holds it on for slow rises. A DC sweep of the clamp schematic
+alone, run by hand with the kit's corner models and not part of CI, gives a
+static onset (10 uA) of 1.07 to 1.12 V over typical, slow_cold, fast_hot and
+fast_cold, and at fast_hot a leakage of 0.42 nA with S at 0.361 V, the highest
+S of normal metering on the loop bench, staying below 1 nA up to 0.436 V.
+Against the previous clamp, the loop bench moved by at most 4.8 fC in charge_pc,
+2.5 fC/V in the charge slope and 2 ps in delay_ns at typical and fast_hot.
 
 ### 2.1 Layout of the metering core
 
