@@ -46,7 +46,12 @@ def known_waves():
     return waves
 
 
-KNOWN = {"stress_lv_v": 1.3, "stress_hv_v": 3.1}
+# The spike on in (3.0 V against ground for 0.9 ns) sets the lv peak and,
+# between its interpolated crossings of 1.32 V on 20 ps samples, 0.934 ns
+# beyond the limit; it is too short to count as held.
+KNOWN = {"stress_lv_v": 1.3, "stress_hv_v": 3.1, "stress_lv_peak_v": 3.0, "stress_hv_peak_v": 3.1,
+         "stress_lv_beyond_ns": 0.934, "stress_hv_beyond_ns": 0.0}
+HELD = ("stress_lv_v", "stress_hv_v")
 
 
 def run(tmp_path, waves, netlist="macro.sp", flat=None):
@@ -56,9 +61,10 @@ def run(tmp_path, waves, netlist="macro.sp", flat=None):
                            "--raw", str(tmp_path / "stress.raw"), *options], capture_output=True, text=True)
 
 
-def figures(done):
+def figures(done, names=None):
     assert done.returncode == 0, done.stderr
-    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()}
+    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()}
+    return {name: found[name] for name in names} if names else found
 
 
 # ------------------------------------------------------------------ held level
@@ -90,6 +96,34 @@ def test_sliding_minimum_against_a_plain_loop():
         assert np.array_equal(stress.sliding_minimum(values, width), expected)
 
 
+# ------------------------------------------------------------------ time beyond the limit
+
+def test_beyond_time_of_a_plateau():
+    duration, start = stress.beyond(TIME, pulse(1.5, 10 * NS, 2 * NS), 1.32)
+    assert duration == pytest.approx(2.0 * NS, abs=0.01 * NS)
+    assert start == pytest.approx(10 * NS, abs=0.01 * NS)
+
+
+def test_beyond_counts_by_magnitude_and_not_at_the_limit():
+    assert stress.beyond(TIME, -pulse(1.5, 10 * NS, 2 * NS), 1.32)[0] == pytest.approx(2.0 * NS, abs=0.01 * NS)
+    assert stress.beyond(TIME, pulse(1.32, 10 * NS, 2 * NS), 1.32) == (0.0, None)
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_beyond_takes_the_longest_stretch_not_the_sum(long_first):
+    widths = (1.5 * NS, 0.6 * NS) if long_first else (0.6 * NS, 1.5 * NS)
+    wave = pulse(1.4, 5 * NS, widths[0]) + pulse(1.4, 20 * NS, widths[1])
+    duration, start = stress.beyond(TIME, wave, 1.32)
+    assert duration == pytest.approx(1.5 * NS, abs=0.01 * NS)
+    assert start == pytest.approx((5 if long_first else 20) * NS, abs=0.01 * NS)
+
+
+def test_beyond_runs_to_the_ends_of_the_run():
+    wave = np.interp(TIME, [0, 40 * NS], [1.5, 1.0])
+    assert stress.beyond(TIME, wave, 1.32)[0] == pytest.approx(40 * NS * 0.18 / 0.5, rel=0.001)
+    assert stress.beyond(TIME, wave[::-1], 1.32)[0] == pytest.approx(40 * NS * 0.18 / 0.5, rel=0.001)
+
+
 # ------------------------------------------------------------------ netlist
 
 def test_hierarchy_resolves_ports_and_ground():
@@ -108,6 +142,35 @@ def test_save_lines_hold_every_node():
     for node in ("in", "vdd", "vddh", "xdut.a", "xdut.b", "xdut.c", "xdut.xinner.n", "xdut.xinner.e"):
         assert f"v({node})" in text
     assert "v(0)" not in text
+
+
+def deck_with_block(nets="in vdd vddh 0"):
+    return "\n".join(["Deck under test", f"xdut     {nets}   macro", "* device stress", stress.SAVE_BEGIN,
+                      ".save v(old)", stress.SAVE_END, ".tran 1n 10n", ".end", ""])
+
+
+def test_write_saves_rewrites_only_the_block(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(deck_with_block("in in vddh 0"))
+    assert stress.write_saves(deck, [CASES / "macro.sp"])
+    lines = deck.read_text().split("\n")
+    block = lines[lines.index(stress.SAVE_BEGIN) + 1:lines.index(stress.SAVE_END)]
+    assert block == stress.save_lines(stress.flatten(*stress.read_netlist([deck, CASES / "macro.sp"])))
+    assert "v(old)" not in deck.read_text() and "v(vdd)" not in deck.read_text()
+    assert lines[:4] == deck_with_block().split("\n")[:1] + ["xdut     in in vddh 0   macro"] + lines[2:4]
+    assert lines[-4:] == [stress.SAVE_END, ".tran 1n 10n", ".end", ""]
+    assert not stress.write_saves(deck, [CASES / "macro.sp"])
+
+
+@pytest.mark.parametrize("text", [deck_with_block().replace(stress.SAVE_END, "* end"),
+                                  deck_with_block() + stress.SAVE_BEGIN + "\n",
+                                  deck_with_block().replace("xdut", "xother")])
+def test_write_saves_without_markers_or_instance_fails(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(stress.StressError):
+        stress.write_saves(deck, [CASES / "macro.sp"])
+    assert deck.read_text() == text
 
 
 @pytest.mark.parametrize("line", ["xm9 a b sg13_lv_nmos w=1u", "m1 a b c d nmos", "xm9 a b c d missing_cell"])
@@ -133,9 +196,32 @@ def test_worst_device_in_either_order(tmp_path, first_is_worse):
     waves["xdut.b"] = pulse(high + 1, 25 * NS, 2 * NS)
     waves["xdut.xinner.e"] = pulse(low + 1, 5 * NS, 2 * NS)
     done = run(tmp_path, waves)
-    assert figures(done) == pytest.approx({"stress_lv_v": 2.5, "stress_hv_v": 3.5}, abs=0.01)
+    assert figures(done, HELD) == pytest.approx({"stress_lv_v": 2.5, "stress_hv_v": 3.5}, abs=0.01)
     for device in (("xdut.xm1", "xdut.xinner.xm3") if first_is_worse else ("xdut.xm2", "xdut.xinner.xm4")):
-        assert f" {device} " in done.stderr
+        assert f"worst lv {device} " in done.stderr or f"worst hv {device} " in done.stderr
+
+
+@pytest.mark.parametrize("first_is_higher", [True, False])
+def test_peak_and_beyond_devices_in_either_order(tmp_path, first_is_higher):
+    # one pair of each kind peaks higher, the other stays beyond its limit longer
+    waves = quiet_waves()
+    short, long = (("xdut.a", "xdut.c"), ("v(xdut.xinner.n)", "xdut.xinner.e")) if first_is_higher else \
+        (("xdut.c", "xdut.a"), ("xdut.xinner.e", "v(xdut.xinner.n)"))
+    waves[short[0]] = pulse(1.6, 5 * NS, 0.3 * NS)
+    waves[short[1]] = pulse(1.4, 20 * NS, 0.8 * NS)
+    waves[long[0]] = pulse(3.9, 5 * NS, 0.4 * NS)
+    waves[long[1]] = pulse(3.7, 20 * NS, 1.2 * NS)
+    done = run(tmp_path, waves)
+    found = figures(done)
+    assert found["stress_lv_peak_v"] == pytest.approx(1.6, abs=0.01)
+    assert found["stress_lv_beyond_ns"] == pytest.approx(0.8, abs=0.02)
+    assert found["stress_hv_peak_v"] == pytest.approx(3.9, abs=0.01)
+    assert found["stress_hv_beyond_ns"] == pytest.approx(1.2, abs=0.02)
+    lv_peak, lv_long = ("xdut.xm1", "xdut.xm2") if first_is_higher else ("xdut.xm2", "xdut.xm1")
+    hv_peak, hv_long = ("xdut.xinner.xm3", "xdut.xinner.xm4") if first_is_higher else \
+        ("xdut.xinner.xm4", "xdut.xinner.xm3")
+    assert f"peak lv {lv_peak} " in done.stderr and f"peak hv {hv_peak} " in done.stderr
+    assert f"beyond 1.32 V lv {lv_long} " in done.stderr and f"beyond 3.6 V hv {hv_long} " in done.stderr
 
 
 def test_missing_vector_fails(tmp_path):
