@@ -29,6 +29,12 @@ SAVE_END = "* end of device nodes"
 
 KINDS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
 LIMITS = {"lv": 1.32, "hv": 3.6}   # V, highest VDD and highest VDDH
+
+# A node held at a rail by an on device reads up to a few tenths of a uV above
+# it, below ngspice's vntol, and where a limit equals the rail (fast_hot) such
+# a pair would count as beyond it for its whole high time. The time beyond is
+# therefore taken above the limit plus vntol.
+RESOLUTION = 1e-6  # V
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = [(a, b) for index, a in enumerate(TERMINALS) for b in TERMINALS[index + 1:]]
@@ -220,9 +226,10 @@ def beyond(time, difference, limit):
 
 def worst(devices, waves, cell=measure.FLAT_CELL):
     """For each kind, the worst held level, the highest instantaneous peak and
-    the longest time beyond the rating, each as (value, device, pair, time).
-    The beyond time is that of the one terminal pair that stays longest
-    above LIMITS without a break, not a sum over pairs or stretches."""
+    the longest time beyond the limit, each as (value, device, pair, time).
+    The time beyond is that of the one terminal pair that stays longest above
+    LIMITS (plus RESOLUTION) without a break, not a sum over pairs or
+    stretches."""
     time = waves.get("time")
     if time is None:
         raise StressError("raw file has no time vector")
@@ -271,10 +278,10 @@ def worst(devices, waves, cell=measure.FLAT_CELL):
                 best = (levels[key][0], path, pair, levels[key][1])
         result[kind] = best
 
-        longest = (0.0, None, None, None)
+        longest, limit = (0.0, None, None, None), LIMITS[kind] + RESOLUTION
         for key, path, pair in pairs:
-            if peaks[key][0] > LIMITS[kind]:
-                duration, start = beyond(time, difference(key), LIMITS[kind])
+            if peaks[key][0] > limit:
+                duration, start = beyond(time, difference(key), limit)
                 if duration > longest[0]:
                     longest = (duration, path, pair, start)
         result[f"{kind}_beyond"] = longest

@@ -109,6 +109,14 @@ def test_beyond_counts_by_magnitude_and_not_at_the_limit():
     assert stress.beyond(TIME, pulse(1.32, 10 * NS, 2 * NS), 1.32) == (0.0, None)
 
 
+@pytest.mark.parametrize("excess, expected", [(0.5e-6, 0.0), (5e-6, 39.98)])
+def test_beyond_resolves_a_node_held_at_the_rail_from_vntol_up(tmp_path, excess, expected):
+    waves = quiet_waves()
+    waves["xdut.c"] = np.full_like(TIME, 1.32 + excess)
+    found = figures(run(tmp_path, waves))
+    assert found["stress_lv_beyond_ns"] == pytest.approx(expected, abs=0.02)
+
+
 @pytest.mark.parametrize("long_first", [True, False])
 def test_beyond_takes_the_longest_stretch_not_the_sum(long_first):
     widths = (1.5 * NS, 0.6 * NS) if long_first else (0.6 * NS, 1.5 * NS)
