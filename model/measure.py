@@ -17,6 +17,7 @@ VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
 TRIP_SLACK = 0.25      # V of first-stage difference that re-arms a trip, about half its reset level
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
 LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
+SLOPE_SPAN = 1e-9      # s, before a trip, over which the sensed node's slope is taken
 FLAT_CELL = "xdut.xcore"  # metering core, which is extracted as one flat subcircuit once drawn
 
 
@@ -197,7 +198,23 @@ def trips(waves, time):
     return sorted(found)
 
 
-def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
+def input_crossing(time, sensed, level, after, before):
+    """Last rising crossing of level by a sensed node between two times. A
+    crossing counts only after the node has been VREF_SLACK below level, so
+    that kickback after the trip is not taken for a new crossing, and the last
+    one is taken, so that the charge shared from RET when the path closed is
+    not taken for the ramp."""
+    crossed = crossings(time, sensed, level, rising=True, rearm=VREF_SLACK)
+    crossed = crossed[(crossed > after) & (crossed < before)]
+    if not len(crossed):
+        raise MeasureError(f"the sensed node never crosses {level:.4g} V between {after:.4g} and {before:.4g} s")
+    return float(crossed[-1])
+
+
+def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap=8):
+    """Figures of the swaps first_swap to last_swap. The loop delay runs from
+    the old path's sensed node crossing VREF plus that comparator's offset
+    (zero at a corner) to the new plate rising 3 mV."""
     time = vector(waves, "time")
     vdd = float(np.median(vector(waves, "vdd")))
     level = float(np.median(vector(waves, "vref")))
@@ -213,7 +230,7 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
     if any(a[1] == b[1] for a, b in zip(swaps[first_swap - 1:last_swap], swaps[first_swap:last_swap])):
         raise MeasureError("two trips of one comparator in a row")
 
-    delays, from_vref, gaps, offs, margins = [], [], [], [], []
+    delays, from_trip, gaps, offs, margins = [], [], [], [], []
     for index in range(first_swap - 1, last_swap):
         (began, _), (when, old) = swaps[index - 1], swaps[index]
         new = 1 - old
@@ -222,12 +239,9 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
         rise = rise[rise > when]
         if not len(rise):
             raise MeasureError(f"path {new + 1} never rises after the swap at {when:.4g} s")
-        delays.append(rise[0] - when)
-
-        # the same delay from the sensed node's VREF crossing, where there is one
-        crossed = crossings(time, sensed[old], level, rising=True, rearm=VREF_SLACK)
-        crossed = crossed[(crossed > began) & (crossed < rise[0])]
-        from_vref.append(rise[0] - crossed[0] if len(crossed) else None)
+        crossed = input_crossing(time, sensed[old], level + offsets[old], began, rise[0])
+        delays.append(rise[0] - crossed)
+        from_trip.append(rise[0] - when)
 
         reference = abs(value_at(time, current, when - 1e-9))
         window = (time > when - 1e-9) & (time < rise[0] + 2e-9)
@@ -248,17 +262,56 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
     if not pulses:
         raise MeasureError("no PKT pulse between the measured swaps")
 
-    figures = {
+    return {
         "delay_ns": max(delays) * 1e9,
+        "delay_trip_ns": max(from_trip) * 1e9,
         "gap_ns": max(gaps) * 1e9,
         "t_off_ns": max(offs) * 1e9,
         "charge_pc": packet_charge(time, current, first, last, last_swap - first_swap) * 1e12,
         "break_margin_ns": min(margins) * 1e9,
         "pkt_width_ns": min(pulses) * 1e9,
     }
-    if None not in from_vref:
-        figures["delay_vref_ns"] = max(from_vref) * 1e9
-    return figures
+
+
+def trip_levels(waves, path):
+    """Level of the sensed node above VREF, and its slope in V/s, at each trip
+    of one comparator with that node above half of VREF, so that a first
+    stage swinging through balance at wake-up is not taken for a trip."""
+    time = vector(waves, "time")
+    level = float(np.median(vector(waves, "vref")))
+    sensed = vector(waves, f"s{path}")
+    found = []
+    for when in crossings(time, vector(waves, f"trip{path}"), 0.0, rising=True, rearm=TRIP_SLACK):
+        here = value_at(time, sensed, when)
+        if here > level / 2:
+            found.append((here - level, (here - value_at(time, sensed, when - SLOPE_SPAN)) / SLOPE_SPAN))
+    return found
+
+
+def comparator_offsets(slow, fast):
+    """Static offset (V) and first-stage lag (s) of each comparator, and the
+    slope of its sensed node in the offset run (V/s). The first stage
+    balances one lag after its input passes VREF plus the offset, so at a
+    trip the node stands above that by the lag times its slope. The first
+    trip of the slow offset run and the median trip of the loop run give
+    both."""
+    offsets, lags, slopes = [], [], []
+    for path in (1, 2):
+        slow_trips, fast_trips = trip_levels(slow, path), trip_levels(fast, path)
+        if not slow_trips:
+            raise MeasureError(f"comparator {path} never trips in the offset run")
+        if not fast_trips:
+            raise MeasureError(f"comparator {path} never trips in the loop run")
+        above_slow, slope_slow = slow_trips[0]
+        above_fast, slope_fast = np.median(np.array(fast_trips), axis=0)
+        if slope_fast < 2 * slope_slow:
+            raise MeasureError(f"S{path} rises at {slope_slow * 1e-6:.3g} mV/ns in the offset run, "
+                               f"not below half its {slope_fast * 1e-6:.3g} mV/ns in the loop run")
+        lag = (above_fast - above_slow) / (slope_fast - slope_slow)
+        offsets.append(above_slow - lag * slope_slow)
+        lags.append(lag)
+        slopes.append(slope_slow)
+    return offsets, lags, slopes
 
 
 def packet_charge(time, current, first, last, packets):
@@ -409,6 +462,7 @@ TRIP_NODES = {
     "trip2": ("xdut.xcore.xcmp2.d2", "xdut.xcore.xcmp2.d1"),
 }
 LOW_RAIL = ("e1", "emid", "trip1", "trip2")
+OFFSET_RUN = ("vref", "s1", "s2", "trip1", "trip2")
 
 
 def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
@@ -422,13 +476,26 @@ def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
     return found
 
 
-def loop_command(folder):
+def loop_command(folder, offsets=False, sample=False):
+    """Loop figures of a run. With offsets, the comparator offsets come from
+    the deck's offset run and are printed; the loop delay starts at VREF plus
+    each comparator's offset in a mismatch sample, and at VREF at a corner."""
     deck = log_figures(folder / "run.log", ELECTRODE + ("stim_step_v",))
     waves = loop_vectors(read_raw(folder / "waves.raw"))
     lower = loop_vectors(read_raw(folder / "waves_low.raw"), LOW_RAIL)
-    figures = loop_figures(waves, deck["electrode_ohm"])
+    shift, extra = (0.0, 0.0), {}
+    if offsets:
+        slow = loop_vectors(read_raw(folder / "waves_offset.raw"), OFFSET_RUN)
+        found, lags, slopes = comparator_offsets(slow, waves)
+        extra = {"offset1_mv": found[0] * 1e3, "offset2_mv": found[1] * 1e3,
+                 "first_stage_lag_ns": max(lags) * 1e9, "offset_ramp_mv_per_ns": max(slopes) * 1e-6}
+        if sample:
+            shift = tuple(found)
+    elif sample:
+        raise MeasureError("a mismatch sample needs its comparators' offsets from the deck's offset run")
+    figures = loop_figures(waves, deck["electrode_ohm"], shift)
     figures["charge_slope_fc_per_v"] = charge_slope(waves, lower, deck["electrode_ohm"], deck["stim_step_v"])
-    return figures
+    return figures | extra
 
 
 def pulse_command(folder):
@@ -447,10 +514,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of one FLECAM bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--offsets", action="store_true",
+                        help="loop: read the comparator offsets from waves_offset.raw")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
+
+    # signoff sets SIGNOFF_SEED in a mismatch sample only
+    options = {}
+    if arguments.bench == "loop":
+        options = {"offsets": arguments.offsets, "sample": bool(os.environ.get("SIGNOFF_SEED"))}
+    elif arguments.offsets:
+        parser.error("--offsets belongs to the loop bench")
     try:
-        figures = BENCHES[arguments.bench](folder)
+        figures = BENCHES[arguments.bench](folder, **options)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # test_measure.py    Known-answer tests of the waveform figures
 # ------------------------------------------------------------------------------
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -177,13 +178,13 @@ def test_log_figures_missing_or_garbled_fail(tmp_path):
 R_NOMINAL = 10e3
 
 
-def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0.0), slope=0.06,
+def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0.0), lags=(0.0, 0.0), slope=0.06,
                current_level=1e-4, r_electrode=R_NOMINAL, pkt_width=2.5 * NS):
     """Ten swaps 20 ns apart. Swap k is a trip of comparator k % 2, whose
-    sensed node passes VREF + offsets[k % 2] at that moment with the given
-    slope (V/ns); the other plate rises 3 mV after delays[k]. The gates move
-    at fixed offsets, except that at swap late_off the old ST opens 0.4 ns
-    later."""
+    sensed node passed VREF + offsets[k % 2] with the given slope (V/ns)
+    lags[k % 2] ns earlier; the other plate rises 3 mV after delays[k] from
+    the trip. The gates move at fixed offsets, except that at swap late_off
+    the old ST opens 0.4 ns later."""
     time = np.arange(0, 230 * NS, 0.01 * NS)
     sensed = [np.zeros_like(time), np.zeros_like(time)]
     plates = [np.zeros_like(time), np.zeros_like(time)]
@@ -197,11 +198,11 @@ def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0
         swap = (20 + 20 * k) * NS
         old, new = k % 2, 1 - k % 2
         threshold = 0.3 + offsets[old]
-        # old path ramps through its trip level, new plate starts after the delay
+        # old path ramps through its threshold, first stage balances after its lag
         ramp = (time > swap - 9 * NS) & (time <= swap + 1 * NS)
-        sensed[old][ramp] = np.maximum(threshold + slope * (time[ramp] - swap) / NS, 0.0)
+        sensed[old][ramp] = np.maximum(threshold + slope * ((time[ramp] - swap) / NS + lags[old]), 0.0)
         plates[old][ramp] = sensed[old][ramp] - 0.01
-        trips[old][ramp] = 2.0 * (sensed[old][ramp] - threshold)
+        trips[old][ramp] = 2.0 * slope * (time[ramp] - swap) / NS
         rising = (time > swap + delay) & (time < swap + 6 * NS)
         plates[new][rising] = np.maximum(plates[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
         off = 1.9 if late_off == k else 1.5
@@ -221,7 +222,7 @@ def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0
 def test_loop_known_answer():
     figures = measure.loop_figures(loop_waves([2.0 * NS] * 10, dip_at=4), R_NOMINAL)
     assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
-    assert figures["delay_vref_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["delay_trip_ns"] == pytest.approx(2.0, abs=0.02)
     assert figures["gap_ns"] == pytest.approx(0.3, abs=0.02)
     assert figures["t_off_ns"] == pytest.approx(1.5, abs=0.02)
     assert figures["break_margin_ns"] == pytest.approx(0.5, abs=0.02)
@@ -229,17 +230,121 @@ def test_loop_known_answer():
     assert figures["pkt_width_ns"] == pytest.approx(2.5, abs=0.02)
 
 
-@pytest.mark.parametrize("offset", [0.044, -0.030])
-def test_loop_delay_starts_at_the_comparator_trip_whatever_the_offset(offset):
-    waves = loop_waves([2.0 * NS] * 10, offsets=(offset, 0.0), slope=0.0068)
+def test_loop_delay_starts_at_the_input_when_the_first_stage_lags():
+    # at 6.8 mV/ns the first stage balances 0.5 ns after S crosses VREF
+    waves = loop_waves([2.0 * NS] * 10, lags=(0.5, 0.5), slope=0.0068)
     figures = measure.loop_figures(waves, R_NOMINAL)
-    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
-    assert figures["t_off_ns"] == pytest.approx(1.5, abs=0.02)
-    if offset > 0:
-        # the sensed node passed VREF 6.5 ns before comparator 1 tripped
-        assert figures["delay_vref_ns"] == pytest.approx(2.0 + offset / 0.0068, abs=0.05)
+    assert figures["delay_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["delay_trip_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("lags", [(0.3, 0.6), (0.6, 0.3)])
+def test_loop_takes_the_comparator_with_the_longer_lag_in_either_order(lags):
+    waves = loop_waves([2.0 * NS] * 10, lags=lags, slope=0.0068)
+    assert measure.loop_figures(waves, R_NOMINAL)["delay_ns"] == pytest.approx(2.6, abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.012, -0.009])
+def test_loop_delay_starts_at_the_sample_offset(offset):
+    waves = loop_waves([2.0 * NS] * 10, offsets=(offset, 0.0), lags=(0.5, 0.5), slope=0.0068)
+    figures = measure.loop_figures(waves, R_NOMINAL, offsets=(offset, 0.0))
+    assert figures["delay_ns"] == pytest.approx(2.5, abs=0.02)
+    # given to the other comparator, the offset moves its start by offset / slope,
+    # or above the highest point its sensed node reaches
+    if offset < 0:
+        swapped = measure.loop_figures(waves, R_NOMINAL, offsets=(0.0, offset))
+        assert swapped["delay_ns"] == pytest.approx(2.5 - offset / 0.0068, abs=0.05)
     else:
-        assert "delay_vref_ns" not in figures
+        with pytest.raises(measure.MeasureError):
+            measure.loop_figures(waves, R_NOMINAL, offsets=(0.0, offset))
+
+
+def test_loop_delay_at_a_corner_starts_at_vref_whatever_the_offset():
+    waves = loop_waves([2.0 * NS] * 10, offsets=(0.012, 0.0), lags=(0.5, 0.5), slope=0.0068)
+    figures = measure.loop_figures(waves, R_NOMINAL)
+    assert figures["delay_ns"] == pytest.approx(2.5 + 0.012 / 0.0068, abs=0.05)
+    assert figures["delay_trip_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_loop_without_an_input_crossing_fails():
+    # comparator 1 trips 30 mV below VREF and its sensed node never gets there
+    waves = loop_waves([2.0 * NS] * 10, offsets=(-0.030, 0.0), slope=0.0068)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(waves, R_NOMINAL)
+
+
+def test_loop_ignores_an_early_crossing_by_the_charge_shared_from_ret():
+    waves = loop_waves([2.0 * NS] * 10, offsets=(-0.020, -0.020), lags=(0.5, 0.5), slope=0.0068)
+    time = waves["time"]
+    for k in range(10):
+        # the new path's sensed node peaks above its threshold as it closes
+        spike = (time > (20 + 20 * k + 2.0) * NS) & (time < (20 + 20 * k + 2.2) * NS)
+        waves["s2" if k % 2 == 0 else "s1"][spike] = 0.29
+    figures = measure.loop_figures(waves, R_NOMINAL, offsets=(-0.020, -0.020))
+    assert figures["delay_ns"] == pytest.approx(2.5, abs=0.02)
+
+
+def offset_waves(offsets, slope=0.0005, lag=0.0, wake_glitch=True):
+    """The offset run: each sensed node in turn rises to 0.25 V in 50 ns,
+    then at slope (V/ns) through VREF + its offset, and its first stage
+    balances lag ns later. Comparator 1's first stage also swings through
+    balance at wake-up, with its sensed node at zero."""
+    time = np.arange(0, 1000 * NS, 0.1 * NS)
+    sensed = [np.zeros_like(time), np.zeros_like(time)]
+    trips = [np.full_like(time, -0.5), np.full_like(time, -0.5)]
+    start = 100 * NS
+    for path, offset in enumerate(offsets):
+        trip = start + ((0.05 + offset) / slope + lag) * NS
+        charge = (time >= start - 50 * NS) & (time < start)
+        sensed[path][charge] = 0.25 * (time[charge] - start + 50 * NS) / (50 * NS)
+        ramp = (time >= start) & (time < trip + 3 * NS)
+        sensed[path][ramp] = 0.25 + slope * (time[ramp] - start) / NS
+        trips[path][ramp] = np.clip(40 * (sensed[path][ramp] - 0.3 - offset - slope * lag), -0.5, 0.5)
+        start = trip + 60 * NS
+    if wake_glitch:
+        trips[0][(time > 40 * NS) & (time < 42 * NS)] = 0.4
+    return {"time": time, "vref": np.full_like(time, 0.3), "s1": sensed[0], "s2": sensed[1],
+            "trip1": trips[0], "trip2": trips[1]}
+
+
+def fast_run(offsets, lag):
+    return loop_waves([2.0 * NS] * 10, offsets=offsets, lags=(lag, lag), slope=0.0068)
+
+
+@pytest.mark.parametrize("offsets", [(0.012, -0.007), (-0.007, 0.012)])
+def test_offsets_known_answer_in_either_order(offsets):
+    found, lags, slopes = measure.comparator_offsets(offset_waves(offsets, lag=0.5), fast_run(offsets, 0.5))
+    assert found == pytest.approx(list(offsets), abs=0.00005)
+    assert lags == pytest.approx([0.5 * NS] * 2, abs=0.02 * NS)
+    assert slopes == pytest.approx([0.0005 / NS] * 2, rel=0.01)
+
+
+def test_offset_takes_the_lag_out_of_the_slow_trip():
+    # 0.5 ns at 1 mV/ns puts the slow trip 0.5 mV above the offset
+    waves = offset_waves((0.004, 0.004), slope=0.001, lag=0.5)
+    found, lags, slopes = measure.comparator_offsets(waves, fast_run((0.004, 0.004), 0.5))
+    assert measure.trip_levels(waves, 1)[0][0] == pytest.approx(0.0045, abs=0.00005)
+    assert found == pytest.approx([0.004] * 2, abs=0.00005)
+    assert slopes == pytest.approx([0.001 / NS] * 2, rel=0.01)
+
+
+def test_offset_without_a_trip_fails():
+    waves = offset_waves((0.01, 0.0))
+    waves["trip2"][:] = -0.5
+    with pytest.raises(measure.MeasureError, match="comparator 2"):
+        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 0.0))
+
+
+def test_offset_ignores_a_balance_at_wake_up():
+    waves = offset_waves((0.01, 0.0))
+    waves["trip1"][waves["time"] > 60 * NS] = -0.5
+    with pytest.raises(measure.MeasureError, match="comparator 1"):
+        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 0.0))
+
+
+def test_offset_run_as_fast_as_the_loop_fails():
+    with pytest.raises(measure.MeasureError, match="S1"):
+        measure.comparator_offsets(offset_waves((0.0, 0.0), slope=0.004), fast_run((0.0, 0.0), 0.0))
 
 
 def test_loop_charge_follows_the_electrode_resistance():
@@ -510,6 +615,63 @@ def test_loop_command_reads_either_netlist(tmp_path, flat):
     assert printed["delay_ns"] == pytest.approx(2.0, abs=0.02)
     assert printed["charge_pc"] == pytest.approx(1.02e-4 * 20 * NS * 1e12, rel=0.01)
     assert printed["charge_slope_fc_per_v"] == pytest.approx(400.0, rel=0.01)
+
+
+def write_offset_run(folder, offsets, lag=0.0, flat=True):
+    raw = loop_raw(offset_waves(offsets, lag=lag), flat, ("vref", "s1", "s2"))
+    write_raw(folder / "waves_offset.raw", raw)
+
+
+def loop_command(folder, *options, seed=""):
+    return subprocess.run([sys.executable, str(ROOT / "model/measure.py"), "loop", "--folder", str(folder), *options],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_SEED": seed})
+
+
+def printed(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("offsets", [(0.012, -0.007), (-0.007, 0.012)])
+def test_loop_command_applies_the_offsets_in_a_sample_only(tmp_path, offsets):
+    waves = loop_waves([2.0 * NS] * 10, offsets=offsets, lags=(0.5, 0.5), slope=0.0068)
+    write_raw(tmp_path / "waves.raw", loop_raw(waves, flat=True))
+    write_raw(tmp_path / "waves_low.raw", loop_raw(waves, True, ("e1", "emid")))
+    (tmp_path / "run.log").write_text("electrode_ohm = 10000\nelectrode_farad = 1e-07\nstim_step_v = 0.1\n")
+    write_offset_run(tmp_path, offsets, lag=0.5)
+
+    sample = printed(loop_command(tmp_path, "--offsets", seed="3"))
+    assert sample["delay_ns"] == pytest.approx(2.5, abs=0.02)
+    assert [sample["offset1_mv"], sample["offset2_mv"]] == pytest.approx([1e3 * value for value in offsets], abs=0.05)
+    assert sample["first_stage_lag_ns"] == pytest.approx(0.5, abs=0.02)
+    assert sample["offset_ramp_mv_per_ns"] == pytest.approx(0.5, rel=0.01)
+
+    # at a corner the offsets are printed, and the delay starts at VREF
+    corner = printed(loop_command(tmp_path, "--offsets"))
+    assert corner["delay_ns"] == pytest.approx(2.5 + 12 / 6.8, abs=0.05)
+    assert corner["offset1_mv"] == sample["offset1_mv"]
+
+
+def test_loop_command_in_a_sample_without_offsets_fails(tmp_path):
+    write_loop_run(tmp_path, flat=True)
+    done = loop_command(tmp_path, seed="1")
+    assert done.returncode == 1 and done.stdout == ""
+    assert printed(loop_command(tmp_path))["delay_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("seed", ["", "2"])
+def test_loop_command_with_a_missing_or_garbled_offset_run_fails(tmp_path, seed):
+    write_loop_run(tmp_path, flat=True)
+    done = loop_command(tmp_path, "--offsets", seed=seed)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "waves_offset.raw" in done.stderr
+    write_offset_run(tmp_path, (0.0, 0.0))
+    waves = measure.read_raw(tmp_path / "waves_offset.raw")
+    del waves["v(xdut.xcore.s2)"]
+    write_raw(tmp_path / "waves_offset.raw", waves)
+    done = loop_command(tmp_path, "--offsets", seed=seed)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "xdut.xcore.s2" in done.stderr
 
 
 def test_loop_command_without_a_trip_node_fails(tmp_path):
