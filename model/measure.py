@@ -273,15 +273,16 @@ def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap
     }
 
 
-def trip_levels(waves, path):
-    """Level of the sensed node above VREF, and its slope in V/s, at each trip
-    of one comparator with that node above half of VREF, so that a first
-    stage swinging through balance at wake-up is not taken for a trip."""
+def decision_levels(waves, path):
+    """Level of the sensed node above VREF, and its slope in V/s, at each
+    rising edge of one comparator's output through half of VDD with that node
+    above half of VREF, which leaves out an edge at wake-up."""
     time = vector(waves, "time")
     level = float(np.median(vector(waves, "vref")))
+    half = float(np.median(vector(waves, "vdd"))) / 2
     sensed = vector(waves, f"s{path}")
     found = []
-    for when in crossings(time, vector(waves, f"trip{path}"), 0.0, rising=True, rearm=TRIP_SLACK):
+    for when in crossings(time, vector(waves, f"out{path}"), half, rising=True, rearm=half / 2):
         here = value_at(time, sensed, when)
         if here > level / 2:
             found.append((here - level, (here - value_at(time, sensed, when - SLOPE_SPAN)) / SLOPE_SPAN))
@@ -289,21 +290,23 @@ def trip_levels(waves, path):
 
 
 def comparator_offsets(slow, fast):
-    """Static offset (V) and first-stage lag (s) of each comparator, and the
-    slope of its sensed node in the offset run (V/s). The first stage
-    balances one lag after its input passes VREF plus the offset, so at a
-    trip the node stands above that by the lag times its slope. The first
-    trip of the slow offset run and the median trip of the loop run give
-    both."""
+    """Offset (V) and lag (s) of each comparator, and the slope of its sensed
+    node in the offset run (V/s). The offset is the static input at which the
+    output passes half of VDD. On a ramp the output passes it one lag after
+    the input passes VREF plus the offset, so the sensed node then stands
+    above that by the lag times its slope. The first decision of the slow
+    offset run and the median decision of the loop run give both. The output
+    is read rather than the first stage's balance, because the second
+    stage's own offset moves the decision under mismatch."""
     offsets, lags, slopes = [], [], []
     for path in (1, 2):
-        slow_trips, fast_trips = trip_levels(slow, path), trip_levels(fast, path)
-        if not slow_trips:
-            raise MeasureError(f"comparator {path} never trips in the offset run")
-        if not fast_trips:
-            raise MeasureError(f"comparator {path} never trips in the loop run")
-        above_slow, slope_slow = slow_trips[0]
-        above_fast, slope_fast = np.median(np.array(fast_trips), axis=0)
+        slow_levels, fast_levels = decision_levels(slow, path), decision_levels(fast, path)
+        if not slow_levels:
+            raise MeasureError(f"comparator {path} never decides in the offset run")
+        if not fast_levels:
+            raise MeasureError(f"comparator {path} never decides in the loop run")
+        above_slow, slope_slow = slow_levels[0]
+        above_fast, slope_fast = np.median(np.array(fast_levels), axis=0)
         if slope_fast < 2 * slope_slow:
             raise MeasureError(f"S{path} rises at {slope_slow * 1e-6:.3g} mV/ns in the offset run, "
                                f"not below half its {slope_fast * 1e-6:.3g} mV/ns in the loop run")
@@ -456,16 +459,19 @@ LOOP_NODES = {
     "c1":   "xdut.xcore.c1",   "c2":   "xdut.xcore.c2",
     "gst1": "xdut.xcore.gst1", "gst2": "xdut.xcore.gst2",
     "grs1": "xdut.xcore.grs1", "grs2": "xdut.xcore.grs2",
+    "out1": "xdut.xcore.out1", "out2": "xdut.xcore.out2",
 }
 TRIP_NODES = {
     "trip1": ("xdut.xcore.xcmp1.d2", "xdut.xcore.xcmp1.d1"),
     "trip2": ("xdut.xcore.xcmp2.d2", "xdut.xcore.xcmp2.d1"),
 }
+LOOP_RUN = ("vdd", "vref", "pkt", "e1", "emid", "s1", "s2", "c1", "c2", "gst1", "gst2", "grs1", "grs2",
+            "trip1", "trip2")
 LOW_RAIL = ("e1", "emid", "trip1", "trip2")
-OFFSET_RUN = ("vref", "s1", "s2", "trip1", "trip2")
+DECISIONS = ("vdd", "vref", "s1", "s2", "out1", "out2")
 
 
-def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
+def loop_vectors(waves, names=LOOP_RUN):
     found = {"time": vector(waves, "time")}
     for name in names:
         if name in TRIP_NODES:
@@ -481,14 +487,15 @@ def loop_command(folder, offsets=False, sample=False):
     the deck's offset run and are printed; the loop delay starts at VREF plus
     each comparator's offset in a mismatch sample, and at VREF at a corner."""
     deck = log_figures(folder / "run.log", ELECTRODE + ("stim_step_v",))
-    waves = loop_vectors(read_raw(folder / "waves.raw"))
+    raw = read_raw(folder / "waves.raw")
+    waves = loop_vectors(raw)
     lower = loop_vectors(read_raw(folder / "waves_low.raw"), LOW_RAIL)
     shift, extra = (0.0, 0.0), {}
     if offsets:
-        slow = loop_vectors(read_raw(folder / "waves_offset.raw"), OFFSET_RUN)
-        found, lags, slopes = comparator_offsets(slow, waves)
+        slow = loop_vectors(read_raw(folder / "waves_offset.raw"), DECISIONS)
+        found, lags, slopes = comparator_offsets(slow, loop_vectors(raw, DECISIONS))
         extra = {"offset1_mv": found[0] * 1e3, "offset2_mv": found[1] * 1e3,
-                 "first_stage_lag_ns": max(lags) * 1e9, "offset_ramp_mv_per_ns": max(slopes) * 1e-6}
+                 "comparator_lag_ns": max(lags) * 1e9, "offset_ramp_mv_per_ns": max(slopes) * 1e-6}
         if sample:
             shift = tuple(found)
     elif sample:

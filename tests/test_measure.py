@@ -179,16 +179,18 @@ R_NOMINAL = 10e3
 
 
 def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0.0), lags=(0.0, 0.0), slope=0.06,
-               current_level=1e-4, r_electrode=R_NOMINAL, pkt_width=2.5 * NS):
+               current_level=1e-4, r_electrode=R_NOMINAL, pkt_width=2.5 * NS, out_delay=0.5 * NS):
     """Ten swaps 20 ns apart. Swap k is a trip of comparator k % 2, whose
     sensed node passed VREF + offsets[k % 2] with the given slope (V/ns)
-    lags[k % 2] ns earlier; the other plate rises 3 mV after delays[k] from
-    the trip. The gates move at fixed offsets, except that at swap late_off
-    the old ST opens 0.4 ns later."""
+    lags[k % 2] ns earlier, and whose output rises out_delay after the trip;
+    the other plate rises 3 mV after delays[k] from the trip. The gates move
+    at fixed offsets, except that at swap late_off the old ST opens 0.4 ns
+    later."""
     time = np.arange(0, 230 * NS, 0.01 * NS)
     sensed = [np.zeros_like(time), np.zeros_like(time)]
     plates = [np.zeros_like(time), np.zeros_like(time)]
     trips = [np.full_like(time, -0.5), np.full_like(time, -0.5)]
+    outputs = [np.zeros_like(time), np.zeros_like(time)]
     gates = {name: np.zeros_like(time) for name in ("gst1", "gst2", "grs1", "grs2")}
     current = np.full_like(time, current_level)
     pkt = np.zeros_like(time)
@@ -203,6 +205,8 @@ def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0
         sensed[old][ramp] = np.maximum(threshold + slope * ((time[ramp] - swap) / NS + lags[old]), 0.0)
         plates[old][ramp] = sensed[old][ramp] - 0.01
         trips[old][ramp] = 2.0 * slope * (time[ramp] - swap) / NS
+        rising = 1.2 * np.clip((time - swap - out_delay) / (0.1 * NS) + 0.5, 0, 1)
+        outputs[old] = np.where(time < swap + out_delay + 4 * NS, np.maximum(outputs[old], rising), 0.0)
         rising = (time > swap + delay) & (time < swap + 6 * NS)
         plates[new][rising] = np.maximum(plates[new][rising], 0.006 * (time[rising] - swap - delay) / NS + 0.003)
         off = 1.9 if late_off == k else 1.5
@@ -215,7 +219,7 @@ def loop_waves(delays, dip_at=None, dip=0.3 * NS, late_off=None, offsets=(0.0, 0
             current[(time > swap + 0.5 * NS) & (time < swap + 0.5 * NS + dip)] = 0.4 * current_level
     return {"time": time, "vdd": np.full_like(time, 1.2), "vref": np.full_like(time, 0.3),
             "s1": sensed[0], "s2": sensed[1], "c1": plates[0], "c2": plates[1],
-            "trip1": trips[0], "trip2": trips[1], "pkt": pkt,
+            "trip1": trips[0], "trip2": trips[1], "out1": outputs[0], "out2": outputs[1], "pkt": pkt,
             "e1": current * r_electrode, "emid": np.zeros_like(time), **gates}
 
 
@@ -286,65 +290,71 @@ def test_loop_ignores_an_early_crossing_by_the_charge_shared_from_ret():
 
 def offset_waves(offsets, slope=0.0005, lag=0.0, wake_glitch=True):
     """The offset run: each sensed node in turn rises to 0.25 V in 50 ns,
-    then at slope (V/ns) through VREF + its offset, and its first stage
-    balances lag ns later. Comparator 1's first stage also swings through
-    balance at wake-up, with its sensed node at zero."""
+    then at slope (V/ns) through VREF + its offset, and its comparator's
+    output rises lag ns later. Comparator 1's output also pulses at wake-up,
+    with its sensed node at zero."""
     time = np.arange(0, 1000 * NS, 0.1 * NS)
     sensed = [np.zeros_like(time), np.zeros_like(time)]
-    trips = [np.full_like(time, -0.5), np.full_like(time, -0.5)]
+    outputs = [np.zeros_like(time), np.zeros_like(time)]
     start = 100 * NS
     for path, offset in enumerate(offsets):
-        trip = start + ((0.05 + offset) / slope + lag) * NS
+        decision = start + ((0.05 + offset) / slope + lag) * NS
         charge = (time >= start - 50 * NS) & (time < start)
         sensed[path][charge] = 0.25 * (time[charge] - start + 50 * NS) / (50 * NS)
-        ramp = (time >= start) & (time < trip + 3 * NS)
+        ramp = (time >= start) & (time < decision + 3 * NS)
         sensed[path][ramp] = 0.25 + slope * (time[ramp] - start) / NS
-        trips[path][ramp] = np.clip(40 * (sensed[path][ramp] - 0.3 - offset - slope * lag), -0.5, 0.5)
-        start = trip + 60 * NS
+        outputs[path] += np.where(time < decision + 3 * NS, 1.08 * np.clip((time - decision) / NS + 0.5, 0, 1), 0.0)
+        start = decision + 60 * NS
     if wake_glitch:
-        trips[0][(time > 40 * NS) & (time < 42 * NS)] = 0.4
-    return {"time": time, "vref": np.full_like(time, 0.3), "s1": sensed[0], "s2": sensed[1],
-            "trip1": trips[0], "trip2": trips[1]}
+        outputs[0][(time > 40 * NS) & (time < 42 * NS)] = 1.08
+    return {"time": time, "vdd": np.full_like(time, 1.08), "vref": np.full_like(time, 0.3),
+            "s1": sensed[0], "s2": sensed[1], "out1": outputs[0], "out2": outputs[1]}
 
 
 def fast_run(offsets, lag):
-    return loop_waves([2.0 * NS] * 10, offsets=offsets, lags=(lag, lag), slope=0.0068)
+    # first stage 0.5 ns behind the input, output 0.5 ns behind the first stage
+    return loop_waves([2.0 * NS] * 10, offsets=offsets, lags=(lag - 0.5, lag - 0.5), slope=0.0068,
+                      out_delay=0.5 * NS)
 
 
 @pytest.mark.parametrize("offsets", [(0.012, -0.007), (-0.007, 0.012)])
 def test_offsets_known_answer_in_either_order(offsets):
-    found, lags, slopes = measure.comparator_offsets(offset_waves(offsets, lag=0.5), fast_run(offsets, 0.5))
+    found, lags, slopes = measure.comparator_offsets(offset_waves(offsets, lag=1.0), fast_run(offsets, 1.0))
     assert found == pytest.approx(list(offsets), abs=0.00005)
-    assert lags == pytest.approx([0.5 * NS] * 2, abs=0.02 * NS)
+    assert lags == pytest.approx([1.0 * NS] * 2, abs=0.02 * NS)
     assert slopes == pytest.approx([0.0005 / NS] * 2, rel=0.01)
 
 
-def test_offset_takes_the_lag_out_of_the_slow_trip():
-    # 0.5 ns at 1 mV/ns puts the slow trip 0.5 mV above the offset
-    waves = offset_waves((0.004, 0.004), slope=0.001, lag=0.5)
-    found, lags, slopes = measure.comparator_offsets(waves, fast_run((0.004, 0.004), 0.5))
-    assert measure.trip_levels(waves, 1)[0][0] == pytest.approx(0.0045, abs=0.00005)
+def test_offset_takes_the_lag_out_of_the_slow_decision():
+    # 1 ns at 1 mV/ns puts the slow decision 1 mV above the offset
+    waves = offset_waves((0.004, 0.004), slope=0.001, lag=1.0)
+    found, lags, slopes = measure.comparator_offsets(waves, fast_run((0.004, 0.004), 1.0))
+    assert measure.decision_levels(waves, 1)[0][0] == pytest.approx(0.005, abs=0.00005)
     assert found == pytest.approx([0.004] * 2, abs=0.00005)
     assert slopes == pytest.approx([0.001 / NS] * 2, rel=0.01)
 
 
-def test_offset_without_a_trip_fails():
+def test_offset_without_a_decision_fails():
     waves = offset_waves((0.01, 0.0))
-    waves["trip2"][:] = -0.5
+    waves["out2"][:] = 0.0
     with pytest.raises(measure.MeasureError, match="comparator 2"):
-        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 0.0))
+        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 1.0))
+    fast = fast_run((0.01, 0.0), 1.0)
+    fast["out1"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="comparator 1 never decides in the loop run"):
+        measure.comparator_offsets(offset_waves((0.01, 0.0)), fast)
 
 
-def test_offset_ignores_a_balance_at_wake_up():
+def test_offset_ignores_a_decision_at_wake_up():
     waves = offset_waves((0.01, 0.0))
-    waves["trip1"][waves["time"] > 60 * NS] = -0.5
+    waves["out1"][waves["time"] > 60 * NS] = 0.0
     with pytest.raises(measure.MeasureError, match="comparator 1"):
-        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 0.0))
+        measure.comparator_offsets(waves, fast_run((0.01, 0.0), 1.0))
 
 
 def test_offset_run_as_fast_as_the_loop_fails():
     with pytest.raises(measure.MeasureError, match="S1"):
-        measure.comparator_offsets(offset_waves((0.0, 0.0), slope=0.004), fast_run((0.0, 0.0), 0.0))
+        measure.comparator_offsets(offset_waves((0.0, 0.0), slope=0.004), fast_run((0.0, 0.0), 1.0))
 
 
 def test_loop_charge_follows_the_electrode_resistance():
@@ -587,12 +597,13 @@ def test_command_fails_without_electrode_values(tmp_path):
 
 def loop_raw(waves, flat, names=None):
     """The vectors of loop_waves under the names that the loop deck saves,
-    with each trip split between the two first-stage drains."""
+    with each trip, where there is one, split between the two first-stage
+    drains."""
     raw = {"time": waves["time"]}
     for short in names or measure.LOOP_NODES:
         if short in measure.LOOP_NODES:
             raw[f"v({measure.LOOP_NODES[short]})"] = waves[short]
-    for path, (plus, minus) in enumerate(measure.TRIP_NODES.values(), 1):
+    for path, (plus, minus) in enumerate(measure.TRIP_NODES.values() if "trip1" in waves else (), 1):
         plus, minus = (measure.flat_name(plus), measure.flat_name(minus)) if flat else (plus, minus)
         raw[f"v({plus})"] = 0.6 + 0.5 * waves[f"trip{path}"]
         raw[f"v({minus})"] = 0.6 - 0.5 * waves[f"trip{path}"]
@@ -617,8 +628,8 @@ def test_loop_command_reads_either_netlist(tmp_path, flat):
     assert printed["charge_slope_fc_per_v"] == pytest.approx(400.0, rel=0.01)
 
 
-def write_offset_run(folder, offsets, lag=0.0, flat=True):
-    raw = loop_raw(offset_waves(offsets, lag=lag), flat, ("vref", "s1", "s2"))
+def write_offset_run(folder, offsets, lag=1.0, flat=True):
+    raw = loop_raw(offset_waves(offsets, lag=lag), flat, ("vdd", "vref", "s1", "s2", "out1", "out2"))
     write_raw(folder / "waves_offset.raw", raw)
 
 
@@ -638,12 +649,12 @@ def test_loop_command_applies_the_offsets_in_a_sample_only(tmp_path, offsets):
     write_raw(tmp_path / "waves.raw", loop_raw(waves, flat=True))
     write_raw(tmp_path / "waves_low.raw", loop_raw(waves, True, ("e1", "emid")))
     (tmp_path / "run.log").write_text("electrode_ohm = 10000\nelectrode_farad = 1e-07\nstim_step_v = 0.1\n")
-    write_offset_run(tmp_path, offsets, lag=0.5)
+    write_offset_run(tmp_path, offsets, lag=1.0)
 
     sample = printed(loop_command(tmp_path, "--offsets", seed="3"))
     assert sample["delay_ns"] == pytest.approx(2.5, abs=0.02)
     assert [sample["offset1_mv"], sample["offset2_mv"]] == pytest.approx([1e3 * value for value in offsets], abs=0.05)
-    assert sample["first_stage_lag_ns"] == pytest.approx(0.5, abs=0.02)
+    assert sample["comparator_lag_ns"] == pytest.approx(1.0, abs=0.02)
     assert sample["offset_ramp_mv_per_ns"] == pytest.approx(0.5, rel=0.01)
 
     # at a corner the offsets are printed, and the delay starts at VREF
