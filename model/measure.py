@@ -199,11 +199,11 @@ def trips(waves, time):
 
 
 def input_crossing(time, sensed, level, after, before):
-    """Last rising crossing of level by a sensed node between two times. A
-    crossing counts only after the node has been VREF_SLACK below level, so
-    that kickback after the trip is not taken for a new crossing, and the last
-    one is taken, so that the charge shared from RET when the path closed is
-    not taken for the ramp."""
+    """Last rising crossing of level by a sensed node between two times, the
+    later being its comparator's decision. A crossing counts only after the
+    node has been VREF_SLACK below level, and the last one is taken, so that
+    the charge shared from RET when the path closed is not taken for the
+    ramp. Ringing after the old ST opens comes after the decision."""
     crossed = crossings(time, sensed, level, rising=True, rearm=VREF_SLACK)
     crossed = crossed[(crossed > after) & (crossed < before)]
     if not len(crossed):
@@ -214,9 +214,11 @@ def input_crossing(time, sensed, level, after, before):
 def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap=8):
     """Figures of the swaps first_swap to last_swap. The loop delay runs from
     the old path's sensed node crossing VREF plus that comparator's offset
-    (zero at a corner) to the new plate rising 3 mV."""
+    (zero at a corner), before the comparator's output rises, to the new
+    plate rising 3 mV."""
     time = vector(waves, "time")
     vdd = float(np.median(vector(waves, "vdd")))
+    decisions = [crossings(time, vector(waves, f"out{path}"), vdd / 2, rising=True, rearm=vdd / 4) for path in (1, 2)]
     level = float(np.median(vector(waves, "vref")))
     sensed = [vector(waves, "s1"), vector(waves, "s2")]
     plates = [vector(waves, "c1"), vector(waves, "c2")]
@@ -239,7 +241,8 @@ def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap
         rise = rise[rise > when]
         if not len(rise):
             raise MeasureError(f"path {new + 1} never rises after the swap at {when:.4g} s")
-        crossed = input_crossing(time, sensed[old], level + offsets[old], began, rise[0])
+        decided = _after(decisions[old], began, f"comparator {old + 1} decision")
+        crossed = input_crossing(time, sensed[old], level + offsets[old], began, decided)
         delays.append(rise[0] - crossed)
         from_trip.append(rise[0] - when)
 
@@ -466,7 +469,7 @@ TRIP_NODES = {
     "trip2": ("xdut.xcore.xcmp2.d2", "xdut.xcore.xcmp2.d1"),
 }
 LOOP_RUN = ("vdd", "vref", "pkt", "e1", "emid", "s1", "s2", "c1", "c2", "gst1", "gst2", "grs1", "grs2",
-            "trip1", "trip2")
+            "out1", "out2", "trip1", "trip2")
 LOW_RAIL = ("e1", "emid", "trip1", "trip2")
 DECISIONS = ("vdd", "vref", "s1", "s2", "out1", "out2")
 

@@ -253,14 +253,9 @@ def test_loop_delay_starts_at_the_sample_offset(offset):
     waves = loop_waves([2.0 * NS] * 10, offsets=(offset, 0.0), lags=(0.5, 0.5), slope=0.0068)
     figures = measure.loop_figures(waves, R_NOMINAL, offsets=(offset, 0.0))
     assert figures["delay_ns"] == pytest.approx(2.5, abs=0.02)
-    # given to the other comparator, the offset moves its start by offset / slope,
-    # or above the highest point its sensed node reaches
-    if offset < 0:
-        swapped = measure.loop_figures(waves, R_NOMINAL, offsets=(0.0, offset))
-        assert swapped["delay_ns"] == pytest.approx(2.5 - offset / 0.0068, abs=0.05)
-    else:
-        with pytest.raises(measure.MeasureError):
-            measure.loop_figures(waves, R_NOMINAL, offsets=(0.0, offset))
+    # given to the other comparator, the offset puts one start after its decision
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(waves, R_NOMINAL, offsets=(0.0, offset))
 
 
 def test_loop_delay_at_a_corner_starts_at_vref_whatever_the_offset():
@@ -268,6 +263,25 @@ def test_loop_delay_at_a_corner_starts_at_vref_whatever_the_offset():
     figures = measure.loop_figures(waves, R_NOMINAL)
     assert figures["delay_ns"] == pytest.approx(2.5 + 0.012 / 0.0068, abs=0.05)
     assert figures["delay_trip_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_loop_delay_starts_at_a_vref_crossing_after_the_first_stage_balance():
+    # 6 mV below VREF the first stage balances 0.38 ns before S reaches VREF,
+    # and the output decides 0.6 ns after that
+    waves = loop_waves([2.0 * NS] * 10, offsets=(-0.006, -0.006), lags=(0.5, 0.5), slope=0.0068, out_delay=1.0 * NS)
+    figures = measure.loop_figures(waves, R_NOMINAL)
+    assert figures["delay_ns"] == pytest.approx(2.0 - (0.006 / 0.0068 - 0.5), abs=0.02)
+
+
+def test_loop_ignores_ringing_on_the_sensed_node_after_the_decision():
+    waves = loop_waves([2.0 * NS] * 10, lags=(0.5, 0.5), slope=0.0068)
+    time = waves["time"]
+    for k in range(10):
+        # the old ST opens: S drops 65 mV and rings back above VREF
+        swap, sensed = (20 + 20 * k) * NS, waves["s1" if k % 2 == 0 else "s2"]
+        sensed[(time > swap + 1.5 * NS) & (time < swap + 1.7 * NS)] = 0.25
+        sensed[(time >= swap + 1.7 * NS) & (time < swap + 1.9 * NS)] = 0.301
+    assert measure.loop_figures(waves, R_NOMINAL)["delay_ns"] == pytest.approx(2.5, abs=0.02)
 
 
 def test_loop_without_an_input_crossing_fails():
@@ -643,7 +657,7 @@ def printed(done):
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
-@pytest.mark.parametrize("offsets", [(0.012, -0.007), (-0.007, 0.012)])
+@pytest.mark.parametrize("offsets", [(0.012, -0.002), (-0.002, 0.012)])
 def test_loop_command_applies_the_offsets_in_a_sample_only(tmp_path, offsets):
     waves = loop_waves([2.0 * NS] * 10, offsets=offsets, lags=(0.5, 0.5), slope=0.0068)
     write_raw(tmp_path / "waves.raw", loop_raw(waves, flat=True))
