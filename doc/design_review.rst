@@ -263,7 +263,8 @@ named.
        ``electrode_farad``) and the post script reads it from the log.
        Packets are counted from the plate resets. The loop delay starts at
        the comparator's own trip, the balance of its first stage, and the
-       delay from the VREF crossing of S is printed beside it.
+       delay from the VREF crossing of S is printed beside it. Both were
+       replaced by the delay from the comparator's input (section 8, A4).
      - Known-answer tests with a 4.7 kOhm, 47 nF electrode, with offsets of
        +44 mV and -30 mV in the loop and pulse waveforms, and with missing
        electrode lines. In the nominal runs the first stage balances
@@ -770,3 +771,81 @@ Design failures met while drawing the core are noted below.
        net's bar lay below the lower net's (LVS mismatch on d1, d2 and pdb).
      - The order was taken from the scratch script's check of every riser
        pair against each candidate order.
+
+8. Review of the model and sequencer landing
+--------------------------------------------
+
+The landed design was read again as netlists, benches and waveforms. The two
+findings below concern the measurements. The figures are from ``signoff sim``
+runs of 2026-12-22 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A3
+     - Stress was measured on the loop bench alone. The clamp deck gives
+       3.6171 V across the LS2 driver's MN3 at fast_hot, rail 1, against
+       3.6102 V on the loop bench, and no deck with both phases, the drains
+       and sleep was measured.
+     - moderate
+     - The pulse, clamp and electrode-fault decks save every device node
+       and run ``model/stress.py``, which also prints the instantaneous peak
+       and the longest time beyond 1.32 V or 3.6 V of each kind. The saved
+       nodes stand in generated blocks that ``make save-lines`` rewrites.
+     - Rows ``stress_lv_pulse``, ``stress_hv_pulse``, ``stress_lv_clamp``
+       and ``stress_hv_clamp``: 1.4168 V, 3.6259 V, 1.3221 V and 3.6171 V
+       at fast_hot, all open. Known-answer tests of the peak, the time
+       beyond and the block rewrite.
+   * - A4
+     - The loop delay started where the comparator's first stage balances,
+       0.4 to 0.55 ns after S crosses VREF: 3.05 ns printed against 3.59 ns
+       from the input at slow_cold, rail 0.
+     - moderate
+     - The delay starts at the last VREF crossing of S before the
+       comparator's output decides, and in a mismatch sample at VREF plus
+       that sample's own offset. The loop deck measures both offsets in a
+       third run with the rail at 0.36 V, where S nears VREF at 0.5 to
+       0.7 mV/ns. The offset is read where the output passes half of VDD and
+       extrapolated to zero slope with the loop run, because the output lags
+       the input by 1.2 to 1.7 ns. The first stage's balance is not used,
+       because the second stage's own offset moves the decision away from
+       it by up to 15 mV under mismatch.
+     - Rows ``loop_delay`` (2.36 to 3.59 ns over the corners and rails) and
+       ``loop_delay_mismatch`` (3.54 to 3.62 ns over the ten seeds, offsets
+       -14.5 to +14.8 mV, against 2.47 to 3.80 ns from the first stage's
+       balance). The row ``loop_delay_from_vref`` is gone, and
+       ``delay_trip_ns`` is printed without a row. Known-answer tests with a
+       lagging first stage, offsets of both signs and ringing on S.
+
+The stress check on the pulse deck found the two failures below, which the
+loop bench cannot reach because RUN never falls there. Neither is mended yet,
+and both stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - toggle
+     - 1.4168 V across MN2 at fast_hot, 1.3350 V at typical. When RUN falls
+       at the end of a phase, the stack node set1 between MN2 (gate CMP1)
+       and the RUN-gated MN3 floats and is pulled 0.12 to 0.14 V below VSS
+       as RUN falls and stateb rises, and it leaks back over tens of ns. The
+       coupling path has not been traced device by device.
+     - Not mended. Putting the RUN device on the stateb side of the stack,
+       or a keeper from set1 to VSS while RUN is low, are the candidates,
+       each with the layout and LVS of the toggle again.
+   * - bridge driver
+     - 3.6259 V across the HS1 driver's output PMOS at fast_hot, rail 1.
+       When EN opens at the end of the anodic phase, ghs1b is pulled 26 mV
+       below VSS and recovers over tens of ns. The coupling path has not
+       been traced.
+     - Not mended. The limit equals VDDH at fast_hot, as for ``stress_hv``.

@@ -49,12 +49,15 @@ schematics. The schematic column gives the earlier sign-off run of the same
 benches on the schematic netlists with estimated wire loads, before the core
 was drawn. The rows of the error model, the sequencer benches and the flow
 are from `signoff sim` runs of the model, mc, logic, reset and flow benches
-of 2026-12-22 on the extracted core; the whole sign-off run has not been
-repeated since they were added.
+of 2026-12-22 on the extracted core. The loop-delay rows, counted from the
+comparator's input since then, and the stress rows of the pulse and clamp
+decks are from `signoff sim` runs of the loop, pulse and clamp benches of
+2026-12-22 on the extracted core (section 2.3). The whole sign-off run has not
+been repeated since these were added.
 
 | Row | Limit | Worst, extracted core | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| loop_delay | at most 5 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | met |
+| loop_delay | at most 5 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | met |
 | swap_gap | at most 1 ns | 0 ns | every corner and rail | 0 ns | met |
 | residual | -4 to 4 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met |
 | residual_mismatch | -4 to 4 pC (3 sigma) | -0.011 pC | typical, rail 1, 30 samples | | met |
@@ -68,14 +71,13 @@ repeated since they were added.
 | logic_bench, logic_reset | 0 | 0, 0 | no corners | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.13 ns | fast corner, hold | | met |
 | model_residual_4095 (project) | -4 to 4 pC | -15.1 pC | typical, rail 1 (model) | | open |
-| loop_delay_stretch | at most 3 ns | 3.05 ns | slow_cold, rail 0 | 2.58 ns | missed (stretch, gates nothing) |
+| loop_delay_stretch | at most 3 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | missed (stretch, gates nothing) |
 | residual_stretch | -1 to 1 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met (stretch) |
 | break_margin (project) | at least 0 ns | 0.247 ns | fast_hot, rail 0 | 0.220 ns | met |
 | terminal_overrun (project) | 0 | 0 | every corner and rail | 0 | met |
 | charge_slope (project) | -20 to 20 fC/V | -21.2 fC/V | typical, rail 1 | -15.6 fC/V | open |
 | pkt_width (project) | at least 2 ns | 2.66 ns | fast_hot, rail 1 | 2.37 ns | met |
-| loop_delay_from_vref (project) | at most 5 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | met |
-| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.80 ns | slow_cold, rail 0 | 4.05 ns | met |
+| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.62 ns | slow_cold, rail 0 | | met |
 | comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -20.0 to 21.4 mV | typical | -15.2 to 15.7 mV | met |
 | wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | 0 | met |
 | clamp_peak (project) | at most 1.5 V | 1.35 V | fast_hot, rail 1 | 1.28 V | met |
@@ -83,10 +85,15 @@ repeated since they were added.
 | iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | same | met |
 | stress_lv (project) | at most 1.32 V | 1.3220 V | fast_hot, rail 0 | 1.3233 V | open |
 | stress_hv (project) | at most 3.6 V | 3.6101 V | fast_hot, rail 1 | 3.6104 V | open |
+| stress_lv_pulse (project) | at most 1.32 V | 1.4168 V | fast_hot, rail 0 | | open |
+| stress_hv_pulse (project) | at most 3.6 V | 3.6259 V | fast_hot, rail 1 | | open |
+| stress_lv_clamp (project) | at most 1.32 V | 1.3221 V | fast_hot, rail 1 | | open |
+| stress_hv_clamp (project) | at most 3.6 V | 3.6171 V | fast_hot, rail 1 | | open |
 
-The loop delay is counted from the comparator's own trip (its first stage
-balancing), so that an offset cannot add ramp time to it. The delay counted
-from the VREF crossing of S is held by `loop_delay_from_vref`. The residual is
+The loop delay is counted from the comparator's input: from the VREF crossing
+of S at a corner, and in a mismatch sample from the crossing of VREF plus that
+sample's own comparator offset (section 2.3). The schematic figures of the
+loop-delay rows are those of the same measure in the earlier run. The residual is
 small because both phases use each path equally often. The charge slope is
 measured from two loop runs 0.1 V apart at a tolerance of 1e-4 over every
 packet both runs complete. On the extracted core it runs from -21.2 fC/V
@@ -94,9 +101,11 @@ packet both runs complete. On the extracted core it runs from -21.2 fC/V
 lies 21 to 25 fC/V below rail 0, so no value of the sense resistor holds both
 rails within the row. The comparator alone takes 1.45 to 1.60 ns on its
 extracted layout against its 1.4 ns budget, while the loop it feeds holds with
-39 % margin. The two stress rows miss by 2.0 mV and 10.1 mV at fast_hot, where
-VDD and VDDH equal the limits. These four rows stay open with their causes and
-attempts in `signoff/pending`.
+28 % margin. The two stress rows of the loop bench miss by 2.0 mV and 10.1 mV
+at fast_hot, where VDD and VDDH equal the limits, and those of the clamp deck
+by 2.1 mV and 17.1 mV. The pulse deck misses by 96.8 mV and 25.9 mV, for
+causes that the loop bench never reaches (section 2.3). These rows stay open
+with their causes and attempts in `signoff/pending`.
 
 ### 2.1 Layout of the metering core
 
@@ -142,10 +151,14 @@ The core's own rows in that run are listed below.
 
 `signoff extract` writes the core as one flat subcircuit in which a net x1/n of
 the schematic is named x1_n, so that the node `xdut.xcore.xcmp1.d1` of a
-schematic run becomes `xdut.xcore.xcmp1_d1`. The loop bench saves every node
-inside a core leaf under both names, and `model/measure.py` and
-`model/stress.py` take the schematic name where it exists and the flat one
-otherwise. A node found under neither fails the run.
+schematic run becomes `xdut.xcore.xcmp1_d1`. The loop, pulse, clamp and
+electrode-fault decks save every device node of the macro under both names,
+and `model/measure.py` and `model/stress.py` take the schematic name where it
+exists and the flat one otherwise. A node found under neither fails the run.
+The saved nodes stand in a generated block between two marker lines in each of
+these decks, and `make save-lines` rewrites every such block from the
+schematic netlists. It must be run whenever a net under the macro instance
+changes.
 
 The typical pulse at the 3.3 V rail is plotted in `doc/pulse_typical.png`
 (`make pulse`, extracted core). It shows 64 packets up and 64 down, no packet
@@ -179,6 +192,67 @@ unknown output. The stock OpenROAD flow (`make flow`, bench `flow`) routed the
 sequencer with no violation, and the worst slack with a 5 % derate was
 0.13 ns (hold, fast corner; setup 1.91 ns at the slow corner). These figures are from `signoff sim` runs of the
 logic, reset and flow benches of 2026-12-22.
+
+### 2.3 Loop delay and device stress
+
+The loop delay runs from the old path's sensed node crossing its comparator's
+threshold, before that comparator's output decides, to the new plate rising
+3 mV. At a corner the threshold is VREF. In a mismatch sample it is VREF plus
+the sample's own offset, which the loop deck measures in a third run with the
+rail held at 0.36 V, where S nears VREF at 0.5 to 0.7 mV/ns. The offset is the
+level of S above VREF where the comparator's output passes half of VDD,
+extrapolated to zero slope from this run and the loop run, because the output
+lags the input by 1.2 to 1.7 ns. The first stage balances 0.5 ns after the
+input crosses, and the delay from that balance is still printed as
+`delay_trip_ns`, without a row. The table below gives the loop runs of
+2026-12-22 on the extracted core.
+
+| Run | delay_ns | delay_trip_ns | Offsets (mV) | Comparator lag (ns) |
+|---|---|---|---|---|
+| typical, rail 0 | 2.88 | 2.36 | 0.17, 0.20 | 1.41 |
+| typical, rail 1 | 2.57 | 2.08 | 0.31, 0.34 | 1.16 |
+| slow_cold, rail 0 | 3.59 | 3.05 | 0.02, 0.07 | 1.60 |
+| slow_cold, rail 1 | 3.22 | 2.72 | 0.19, 0.23 | 1.29 |
+| fast_hot, rail 0 | 2.69 | 2.13 | 0.63, 0.65 | 1.39 |
+| fast_hot, rail 1 | 2.36 | 1.83 | 0.77, 0.79 | 1.16 |
+| slow_cold, rail 0, 10 seeds | 3.54 to 3.62 | 2.47 to 3.80 | -14.5 to +14.8 | 1.57 to 1.66 |
+
+Under mismatch the delay from the input hardly moves, while the first stage's
+balance wanders with the second stage's own offset. The offset run adds 11 to
+25 s of analysis to the 86 to 150 s of the two loop runs.
+
+`model/stress.py` reads every terminal voltage of the macro's transistors in
+the loop, pulse, clamp and electrode-fault decks and prints three figures for
+the lv and for the hv devices: the worst voltage held for 1 ns
+(`stress_lv_v`, `stress_hv_v`, which the rows judge), the instantaneous peak
+(`stress_lv_peak_v`, `stress_hv_peak_v`) and the longest time that any one
+terminal pair stays without a break more than 1 uV beyond 1.32 V or 3.6 V
+(`stress_lv_beyond_ns`, `stress_hv_beyond_ns`). The post log names the device
+of each. The 1 uV keeps a node held at a rail equal to the limit, which reads
+a few tenths of a uV above it, from counting for its whole high time. The
+worst run of each deck is listed below.
+
+| Deck | Held lv (V) | Held hv (V) | Peak lv (V) | Peak hv (V) | Beyond lv, hv (ns) |
+|---|---|---|---|---|---|
+| loop | 1.3220 | 3.6102 | 1.511 | 4.017 | 29.8, 35.2 |
+| pulse | 1.4168 | 3.6259 | 1.513 | 4.017 | 153, 140 |
+| clamp | 1.3221 | 3.6171 | 1.504 | 4.001 | 29.8, 17.6 |
+
+Every worst figure comes from fast_hot. In the pulse deck, the toggle's stack
+node set1 floats 0.12 to 0.14 V below VSS for tens of ns after RUN falls at the
+end of each phase, so MN2 holds 1.4168 V (1.3350 V at typical), and the HS1
+driver's gate ghs1b is pulled 26 mV below VSS when EN opens. The lv peak is
+the comparator's pdb dipping 0.19 V below VSS at the power-down release, and
+the hv peak is the ST1 driver's gate gst1b dipping 0.42 V below VSS as ST1
+closes, each for 0.2 to 0.3 ns. At fast_hot the time beyond a limit is set by
+nodes that sleep tens of uV beyond a rail, such as PD against the comparator's
+first-stage drains.
+
+The saved nodes make the pulse raw file 39 MB at rail 1 and 63 to 65 MB at
+rail 0 (171 vectors), against 6.7 MB before, and the clamp raw file 12 MB. The
+typical pulse at rail 1 took 431 s of analysis with every node saved and 451 s
+without, run side by side, which is within the spread between runs. The check
+itself takes a few seconds.
 
 ## 3. Pins
 
