@@ -145,9 +145,14 @@ The core's own rows in that run are listed below.
 
 | Row | Limit | Worst, extracted core | Where | Status |
 |---|---|---|---|---|
-| core_loop_delay | at most 5 ns | 3.03 ns | slow_cold, rail 0 | met |
+| core_loop_delay | at most 5 ns | 3.57 ns | slow_cold, rail 0 | met |
 | core_swap_gap | at most 1 ns | 0 ns | every corner and rail | met |
-| core_loop_delay_stretch | at most 3 ns | 3.03 ns | slow_cold, rail 0 | missed (stretch) |
+| core_loop_delay_stretch | at most 3 ns | 3.57 ns | slow_cold, rail 0 | missed (stretch) |
+
+The loop delay of the core rows is counted from the VREF crossing of S, as
+for `loop_delay`. Its figure is from `signoff sim signoff/flecam_core.toml
+loop` at slow_cold, rail 0, of 2026-12-22; the other corners were not rerun
+with it.
 
 `signoff extract` writes the core as one flat subcircuit in which a net x1/n of
 the schematic is named x1_n, so that the node `xdut.xcore.xcmp1.d1` of a
@@ -219,7 +224,10 @@ input crosses, and the delay from that balance is still printed as
 
 Under mismatch the delay from the input hardly moves, while the first stage's
 balance wanders with the second stage's own offset. The offset run adds 11 to
-25 s of analysis to the 86 to 150 s of the two loop runs.
+25 s of analysis to the 86 to 150 s of the two loop runs. The lag is not quite
+constant: a second offset run with the rail at 0.33 V (slow_cold, rail 0, by
+hand outside CI) put the offset at zero slope 0.45 to 0.5 mV below the figure
+printed, so a sample's delay may read up to 0.07 ns short.
 
 `model/stress.py` reads every terminal voltage of the macro's transistors in
 the loop, pulse, clamp and electrode-fault decks and prints three figures for
@@ -246,9 +254,11 @@ the comparator's pdb dipping 0.19 V below VSS at the power-down release, and
 the hv peak is the ST1 driver's gate gst1b dipping 0.42 V below VSS as ST1
 closes, each for 0.2 to 0.3 ns. At fast_hot the time beyond a limit is set by
 nodes that sleep tens of uV beyond a rail, such as PD against the comparator's
-first-stage drains.
+first-stage drains. The shorted electrode of `make electrode-faults` (run once
+with the check, at fast_hot, rail 1) holds 3.7148 V across the HS2 driver's
+output PMOS and 1.3239 V across a core lv device after the over-rate abort.
 
-The saved nodes make the pulse raw file 39 MB at rail 1 and 63 to 65 MB at
+The saved nodes make the pulse raw file 39 MB at rail 1 and 63 to 67 MB at
 rail 0 (171 vectors), against 6.7 MB before, and the clamp raw file 12 MB. The
 typical pulse at rail 1 took 431 s of analysis with every node saved and 451 s
 without, run side by side, which is within the spread between runs. The check
