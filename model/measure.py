@@ -17,7 +17,7 @@ VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
 TRIP_SLACK = 0.25      # V of first-stage difference that re-arms a trip, about half its reset level
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
 LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
-SLOPE_SPAN = 1e-9      # s, before a trip, over which the sensed node's slope is taken
+SLOPE_SPAN = 1e-9      # s, before a decision, over which the sensed node's slope is taken
 FLAT_CELL = "xdut.xcore"  # metering core, which is extracted as one flat subcircuit once drawn
 
 
@@ -198,6 +198,12 @@ def trips(waves, time):
     return sorted(found)
 
 
+def decisions(waves, path):
+    """Times at which one comparator's output rises through half of VDD."""
+    half = float(np.median(vector(waves, "vdd"))) / 2
+    return crossings(vector(waves, "time"), vector(waves, f"out{path}"), half, rising=True, rearm=half / 2)
+
+
 def input_crossing(time, sensed, level, after, before):
     """Last rising crossing of level by a sensed node between two times, the
     later being its comparator's decision. A crossing counts only after the
@@ -218,7 +224,7 @@ def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap
     plate rising 3 mV."""
     time = vector(waves, "time")
     vdd = float(np.median(vector(waves, "vdd")))
-    decisions = [crossings(time, vector(waves, f"out{path}"), vdd / 2, rising=True, rearm=vdd / 4) for path in (1, 2)]
+    decided = [decisions(waves, path) for path in (1, 2)]
     level = float(np.median(vector(waves, "vref")))
     sensed = [vector(waves, "s1"), vector(waves, "s2")]
     plates = [vector(waves, "c1"), vector(waves, "c2")]
@@ -241,8 +247,8 @@ def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap
         rise = rise[rise > when]
         if not len(rise):
             raise MeasureError(f"path {new + 1} never rises after the swap at {when:.4g} s")
-        decided = _after(decisions[old], began, f"comparator {old + 1} decision")
-        crossed = input_crossing(time, sensed[old], level + offsets[old], began, decided)
+        decision = _after(decided[old], began, f"comparator {old + 1} decision")
+        crossed = input_crossing(time, sensed[old], level + offsets[old], began, decision)
         delays.append(rise[0] - crossed)
         from_trip.append(rise[0] - when)
 
@@ -282,10 +288,9 @@ def decision_levels(waves, path):
     above half of VREF, which leaves out an edge at wake-up."""
     time = vector(waves, "time")
     level = float(np.median(vector(waves, "vref")))
-    half = float(np.median(vector(waves, "vdd"))) / 2
     sensed = vector(waves, f"s{path}")
     found = []
-    for when in crossings(time, vector(waves, f"out{path}"), half, rising=True, rearm=half / 2):
+    for when in decisions(waves, path):
         here = value_at(time, sensed, when)
         if here > level / 2:
             found.append((here - level, (here - value_at(time, sensed, when - SLOPE_SPAN)) / SLOPE_SPAN))

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 """Worst voltage held for 1 ns between two terminals of any lv and any hv
 transistor under the macro instance, its instantaneous peak, and the longest
-time beyond the rating, from the run's netlist (schematic, or with the core
+time beyond the limit, from the run's netlist (schematic, or with the core
 extracted flat) and the node voltages its deck saved. A netlist line, device
 or node that cannot be accounted for ends the check with status 1 and no
 figure."""
