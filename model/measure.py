@@ -17,6 +17,7 @@ VREF_SLACK = 0.05      # V below VREF that re-arms a crossing
 TRIP_SLACK = 0.25      # V of first-stage difference that re-arms a trip, about half its reset level
 SWITCH_ON = 0.5        # V on an hv NMOS gate, below its threshold at every corner
 LOOP_LIMIT = 5e-9      # s, longest loop delay a packet may take to reset its plate
+SLOPE_SPAN = 1e-9      # s, before a decision, over which the sensed node's slope is taken
 FLAT_CELL = "xdut.xcore"  # metering core, which is extracted as one flat subcircuit once drawn
 
 
@@ -197,9 +198,33 @@ def trips(waves, time):
     return sorted(found)
 
 
-def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
+def decisions(waves, path):
+    """Times at which one comparator's output rises through half of VDD."""
+    half = float(np.median(vector(waves, "vdd"))) / 2
+    return crossings(vector(waves, "time"), vector(waves, f"out{path}"), half, rising=True, rearm=half / 2)
+
+
+def input_crossing(time, sensed, level, after, before):
+    """Last rising crossing of level by a sensed node between two times, the
+    later being its comparator's decision. A crossing counts only after the
+    node has been VREF_SLACK below level, and the last one is taken, so that
+    the charge shared from RET when the path closed is not taken for the
+    ramp. Ringing after the old ST opens comes after the decision."""
+    crossed = crossings(time, sensed, level, rising=True, rearm=VREF_SLACK)
+    crossed = crossed[(crossed > after) & (crossed < before)]
+    if not len(crossed):
+        raise MeasureError(f"the sensed node never crosses {level:.4g} V between {after:.4g} and {before:.4g} s")
+    return float(crossed[-1])
+
+
+def loop_figures(waves, r_electrode, offsets=(0.0, 0.0), first_swap=3, last_swap=8):
+    """Figures of the swaps first_swap to last_swap. The loop delay runs from
+    the old path's sensed node crossing VREF plus that comparator's offset
+    (zero at a corner), before the comparator's output rises, to the new
+    plate rising 3 mV."""
     time = vector(waves, "time")
     vdd = float(np.median(vector(waves, "vdd")))
+    decided = [decisions(waves, path) for path in (1, 2)]
     level = float(np.median(vector(waves, "vref")))
     sensed = [vector(waves, "s1"), vector(waves, "s2")]
     plates = [vector(waves, "c1"), vector(waves, "c2")]
@@ -213,7 +238,7 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
     if any(a[1] == b[1] for a, b in zip(swaps[first_swap - 1:last_swap], swaps[first_swap:last_swap])):
         raise MeasureError("two trips of one comparator in a row")
 
-    delays, from_vref, gaps, offs, margins = [], [], [], [], []
+    delays, from_trip, gaps, offs, margins = [], [], [], [], []
     for index in range(first_swap - 1, last_swap):
         (began, _), (when, old) = swaps[index - 1], swaps[index]
         new = 1 - old
@@ -222,12 +247,10 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
         rise = rise[rise > when]
         if not len(rise):
             raise MeasureError(f"path {new + 1} never rises after the swap at {when:.4g} s")
-        delays.append(rise[0] - when)
-
-        # the same delay from the sensed node's VREF crossing, where there is one
-        crossed = crossings(time, sensed[old], level, rising=True, rearm=VREF_SLACK)
-        crossed = crossed[(crossed > began) & (crossed < rise[0])]
-        from_vref.append(rise[0] - crossed[0] if len(crossed) else None)
+        decision = _after(decided[old], began, f"comparator {old + 1} decision")
+        crossed = input_crossing(time, sensed[old], level + offsets[old], began, decision)
+        delays.append(rise[0] - crossed)
+        from_trip.append(rise[0] - when)
 
         reference = abs(value_at(time, current, when - 1e-9))
         window = (time > when - 1e-9) & (time < rise[0] + 2e-9)
@@ -248,17 +271,58 @@ def loop_figures(waves, r_electrode, first_swap=3, last_swap=8):
     if not pulses:
         raise MeasureError("no PKT pulse between the measured swaps")
 
-    figures = {
+    return {
         "delay_ns": max(delays) * 1e9,
+        "delay_trip_ns": max(from_trip) * 1e9,
         "gap_ns": max(gaps) * 1e9,
         "t_off_ns": max(offs) * 1e9,
         "charge_pc": packet_charge(time, current, first, last, last_swap - first_swap) * 1e12,
         "break_margin_ns": min(margins) * 1e9,
         "pkt_width_ns": min(pulses) * 1e9,
     }
-    if None not in from_vref:
-        figures["delay_vref_ns"] = max(from_vref) * 1e9
-    return figures
+
+
+def decision_levels(waves, path):
+    """Level of the sensed node above VREF, and its slope in V/s, at each
+    rising edge of one comparator's output through half of VDD with that node
+    above half of VREF, which leaves out an edge at wake-up."""
+    time = vector(waves, "time")
+    level = float(np.median(vector(waves, "vref")))
+    sensed = vector(waves, f"s{path}")
+    found = []
+    for when in decisions(waves, path):
+        here = value_at(time, sensed, when)
+        if here > level / 2:
+            found.append((here - level, (here - value_at(time, sensed, when - SLOPE_SPAN)) / SLOPE_SPAN))
+    return found
+
+
+def comparator_offsets(slow, fast):
+    """Offset (V) and lag (s) of each comparator, and the slope of its sensed
+    node in the offset run (V/s). The offset is the static input at which the
+    output passes half of VDD. On a ramp the output passes it one lag after
+    the input passes VREF plus the offset, so the sensed node then stands
+    above that by the lag times its slope. The first decision of the slow
+    offset run and the median decision of the loop run give both. The output
+    is read rather than the first stage's balance, because the second
+    stage's own offset moves the decision under mismatch."""
+    offsets, lags, slopes = [], [], []
+    for path in (1, 2):
+        slow_levels, fast_levels = decision_levels(slow, path), decision_levels(fast, path)
+        if not slow_levels:
+            raise MeasureError(f"comparator {path} never decides in the offset run")
+        if not fast_levels:
+            raise MeasureError(f"comparator {path} never decides in the loop run")
+        above_slow, slope_slow = slow_levels[0]
+        above_fast, slope_fast = np.median(np.array(fast_levels), axis=0)
+        if slope_fast < 2 * slope_slow:
+            raise MeasureError(f"S{path} rises at {slope_slow * 1e-6:.3g} mV/ns in the offset run, "
+                               f"not below half its {slope_fast * 1e-6:.3g} mV/ns in the loop run")
+        lag = (above_fast - above_slow) / (slope_fast - slope_slow)
+        offsets.append(above_slow - lag * slope_slow)
+        lags.append(lag)
+        slopes.append(slope_slow)
+    return offsets, lags, slopes
 
 
 def packet_charge(time, current, first, last, packets):
@@ -403,15 +467,19 @@ LOOP_NODES = {
     "c1":   "xdut.xcore.c1",   "c2":   "xdut.xcore.c2",
     "gst1": "xdut.xcore.gst1", "gst2": "xdut.xcore.gst2",
     "grs1": "xdut.xcore.grs1", "grs2": "xdut.xcore.grs2",
+    "out1": "xdut.xcore.out1", "out2": "xdut.xcore.out2",
 }
 TRIP_NODES = {
     "trip1": ("xdut.xcore.xcmp1.d2", "xdut.xcore.xcmp1.d1"),
     "trip2": ("xdut.xcore.xcmp2.d2", "xdut.xcore.xcmp2.d1"),
 }
+LOOP_RUN = ("vdd", "vref", "pkt", "e1", "emid", "s1", "s2", "c1", "c2", "gst1", "gst2", "grs1", "grs2",
+            "out1", "out2", "trip1", "trip2")
 LOW_RAIL = ("e1", "emid", "trip1", "trip2")
+DECISIONS = ("vdd", "vref", "s1", "s2", "out1", "out2")
 
 
-def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
+def loop_vectors(waves, names=LOOP_RUN):
     found = {"time": vector(waves, "time")}
     for name in names:
         if name in TRIP_NODES:
@@ -422,13 +490,27 @@ def loop_vectors(waves, names=tuple(LOOP_NODES) + tuple(TRIP_NODES)):
     return found
 
 
-def loop_command(folder):
+def loop_command(folder, offsets=False, sample=False):
+    """Loop figures of a run. With offsets, the comparator offsets come from
+    the deck's offset run and are printed; the loop delay starts at VREF plus
+    each comparator's offset in a mismatch sample, and at VREF at a corner."""
     deck = log_figures(folder / "run.log", ELECTRODE + ("stim_step_v",))
-    waves = loop_vectors(read_raw(folder / "waves.raw"))
+    raw = read_raw(folder / "waves.raw")
+    waves = loop_vectors(raw)
     lower = loop_vectors(read_raw(folder / "waves_low.raw"), LOW_RAIL)
-    figures = loop_figures(waves, deck["electrode_ohm"])
+    shift, extra = (0.0, 0.0), {}
+    if offsets:
+        slow = loop_vectors(read_raw(folder / "waves_offset.raw"), DECISIONS)
+        found, lags, slopes = comparator_offsets(slow, loop_vectors(raw, DECISIONS))
+        extra = {"offset1_mv": found[0] * 1e3, "offset2_mv": found[1] * 1e3,
+                 "comparator_lag_ns": max(lags) * 1e9, "offset_ramp_mv_per_ns": max(slopes) * 1e-6}
+        if sample:
+            shift = tuple(found)
+    elif sample:
+        raise MeasureError("a mismatch sample needs its comparators' offsets from the deck's offset run")
+    figures = loop_figures(waves, deck["electrode_ohm"], shift)
     figures["charge_slope_fc_per_v"] = charge_slope(waves, lower, deck["electrode_ohm"], deck["stim_step_v"])
-    return figures
+    return figures | extra
 
 
 def pulse_command(folder):
@@ -447,10 +529,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of one FLECAM bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--offsets", action="store_true",
+                        help="loop: read the comparator offsets from waves_offset.raw")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
+
+    # signoff sets SIGNOFF_SEED in a mismatch sample only
+    options = {}
+    if arguments.bench == "loop":
+        options = {"offsets": arguments.offsets, "sample": bool(os.environ.get("SIGNOFF_SEED"))}
+    elif arguments.offsets:
+        parser.error("--offsets belongs to the loop bench")
     try:
-        figures = BENCHES[arguments.bench](folder)
+        figures = BENCHES[arguments.bench](folder, **options)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
