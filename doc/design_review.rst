@@ -776,9 +776,11 @@ Design failures met while drawing the core are noted below.
 8. Review of the model and sequencer landing
 --------------------------------------------
 
-The landed design was read again as netlists, benches and waveforms. The two
-findings below concern the measurements. The figures are from ``signoff sim``
-runs of 2026-12-22 on the extracted core.
+The landed design was read again as netlists, benches and waveforms. The
+findings below were repaired in the circuit (A1, A2) or in the measurements
+(A3, A4), and A7 is recorded. The figures are from ``signoff sim`` runs of
+2026-12-22 on the extracted core, with the bias block and the bridge on their
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -789,6 +791,45 @@ runs of 2026-12-22 on the extracted core.
      - Severity
      - Fix
      - Covered by
+   * - A1
+     - The bias block's input diode took the 10 uA reference awake and
+       asleep, and the standby bench fed IREF from an ideal source of its
+       own and left the pin out of ``idd_ua``. The sleeping macro took 10 uA
+       through its reference pin against the 1 uA of ``powerdown_current``.
+     - serious
+     - In power-down a PMOS switch (MPS, 4/0.5 um, n-well on its source)
+       opens between the pin and the mirror, a PMOS (MPU) lifts the pin to
+       VDD and an NMOS (MNG) holds the mirror gates at VSS. Every bench
+       feeds IREF from a PMOS mirror on its own supply, which delivers
+       nothing once the pin sits at VDD, and ``idd_ua`` adds the pin's
+       current to VDD and VDDH. This replaces the fix of R8.
+     - Row ``powerdown_current``: 0.411 uA at fast_hot with the pin counted
+       (0.5 nA into the pin, pin 7 uV below VDD). Rows ``iref_pin_asleep``
+       and ``iref_current_asleep`` replace the old pin-level row. Awake the
+       pin sits at 0.52 to 0.62 V with 9.9 to 10.1 uA, and falls from VDD
+       within 0.3 ns of the release (a scratch run of the wake deck). Row
+       ``wake_time``: 5.69 to 6.80 ns over the corners, against 5.03 ns
+       before, no spurious edge, also over 10 seeds at each corner. The
+       fault ``bias_gate_on_pd`` now leaves the comparators without tail
+       current awake and is caught by ``wake_time`` (no decision at typical
+       and slow_cold).
+   * - A2
+     - The clamp's onset was near 1.4 V. With a shorted electrode at
+       fast_hot, rail 1, its gate peaked at 0.28 V while S1 reached
+       1.350 V, and the comparator's input PMOS saw 1.345 V gate to drain.
+     - serious
+     - A new clamp, redrawn in the same outline: a capacitive step detector
+       (20 fF) turns it on within 0.5 ns of a step on S, and a 0.5/8 um
+       PMOS level detector behind about 3 MOhm of rhigh holds it on for slow
+       rises, both pulling the gate of a 20 um hv NMOS through a PMOS stage.
+       ``clamp_peak`` is judged against 1.32 V.
+     - Row ``clamp_peak``: 1.049 V at typical, 0.982 V at slow_cold and
+       1.144 V at fast_hot, against 1.153, 0.983 and 1.350 V before.
+       Static onset (10 uA) 1.07 to 1.12 V, and 0.42 nA of leakage at
+       fast_hot at 0.361 V, the highest S of normal metering (a DC sweep of
+       the clamp alone, outside CI). The loop bench moved by at most 4.8 fC
+       a packet and 2.5 fC/V of slope. DRC and LVS clean, core extracted
+       again (``signoff run signoff/flecam_core.toml``, SIGNOFF PASS).
    * - A3
      - Stress was measured on the loop bench alone. The clamp deck gives
        3.6171 V across the LS2 driver's MN3 at fast_hot, rail 1, against
