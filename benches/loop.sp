@@ -72,35 +72,36 @@ xload    pkt_seen  pkt  vdig  0  sg13g2_buf_2
 +     v(xdut.ghs2b) v(xdut.gls1) v(xdut.gls1b) v(xdut.gls2) v(xdut.gls2b) v(xdut.gsh1)
 +     v(xdut.gsh1b) v(xdut.gsh2) v(xdut.gsh2b) v(xdut.ibias1) v(xdut.ibias2) v(xdut.ret)
 +     v(xdut.sen) v(xdut.senb) v(xdut.spol) v(xdut.spolb) v(xdut.ssh) v(xdut.sshb)
-+     v(xdut.top) v(xdut.xbias.a1) v(xdut.xbias.a2) v(xdut.xbias.pdb) v(xdut.xcore.c1) v(xdut.xcore.c2)
-+     v(xdut.xcore.grs1) v(xdut.xcore.grs1b) v(xdut.xcore.grs2) v(xdut.xcore.grs2b) v(xdut.xcore.gst1) v(xdut.xcore.gst1b)
-+     v(xdut.xcore.gst2) v(xdut.xcore.gst2b) v(xdut.xcore.ors1) v(xdut.xcore.ors2) v(xdut.xcore.ost1) v(xdut.xcore.ost2)
-+     v(xdut.xcore.out1) v(xdut.xcore.out2) v(xdut.xcore.r) v(xdut.xcore.rb) v(xdut.xcore.s) v(xdut.xcore.s1)
-+     v(xdut.xcore.s2) v(xdut.xcore.sb) v(xdut.xcore.state) v(xdut.xcore.stateb) v(xdut.xcore.xbbm.o1a) v(xdut.xcore.xbbm.o1b)
-+     v(xdut.xcore.xbbm.o1n) v(xdut.xcore.xbbm.o2a) v(xdut.xcore.xbbm.o2b) v(xdut.xcore.xbbm.o2c) v(xdut.xcore.xbbm.r1a) v(xdut.xcore.xbbm.r1n)
-+     v(xdut.xcore.xbbm.r2a) v(xdut.xcore.xbbm.r2n) v(xdut.xcore.xbbm_o1a) v(xdut.xcore.xbbm_o1b) v(xdut.xcore.xbbm_o1n) v(xdut.xcore.xbbm_o2a)
-+     v(xdut.xcore.xbbm_o2b) v(xdut.xcore.xbbm_o2c) v(xdut.xcore.xbbm_r1a) v(xdut.xcore.xbbm_r1n) v(xdut.xcore.xbbm_r2a) v(xdut.xcore.xbbm_r2n)
-+     v(xdut.xcore.xclamp1.a) v(xdut.xcore.xclamp1.b) v(xdut.xcore.xclamp1.g) v(xdut.xcore.xclamp1.x) v(xdut.xcore.xclamp1.y) v(xdut.xcore.xclamp1_a)
-+     v(xdut.xcore.xclamp1_b) v(xdut.xcore.xclamp1_g) v(xdut.xcore.xclamp1_x) v(xdut.xcore.xclamp1_y) v(xdut.xcore.xclamp2.a) v(xdut.xcore.xclamp2.b)
-+     v(xdut.xcore.xclamp2.g) v(xdut.xcore.xclamp2.x) v(xdut.xcore.xclamp2.y) v(xdut.xcore.xclamp2_a) v(xdut.xcore.xclamp2_b) v(xdut.xcore.xclamp2_g)
-+     v(xdut.xcore.xclamp2_x) v(xdut.xcore.xclamp2_y) v(xdut.xcore.xcmp1.cs) v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2) v(xdut.xcore.xcmp1.e)
-+     v(xdut.xcore.xcmp1.f) v(xdut.xcore.xcmp1.o2) v(xdut.xcore.xcmp1.pdb) v(xdut.xcore.xcmp1_cs) v(xdut.xcore.xcmp1_d1) v(xdut.xcore.xcmp1_d2)
-+     v(xdut.xcore.xcmp1_e) v(xdut.xcore.xcmp1_f) v(xdut.xcore.xcmp1_o2) v(xdut.xcore.xcmp1_pdb) v(xdut.xcore.xcmp2.cs) v(xdut.xcore.xcmp2.d1)
-+     v(xdut.xcore.xcmp2.d2) v(xdut.xcore.xcmp2.e) v(xdut.xcore.xcmp2.f) v(xdut.xcore.xcmp2.o2) v(xdut.xcore.xcmp2.pdb) v(xdut.xcore.xcmp2_cs)
-+     v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2) v(xdut.xcore.xcmp2_e) v(xdut.xcore.xcmp2_f) v(xdut.xcore.xcmp2_o2) v(xdut.xcore.xcmp2_pdb)
-+     v(xdut.xcore.xdrs1.mid) v(xdut.xcore.xdrs1_mid) v(xdut.xcore.xdrs2.mid) v(xdut.xcore.xdrs2_mid) v(xdut.xcore.xdst1.mid) v(xdut.xcore.xdst1_mid)
-+     v(xdut.xcore.xdst2.mid) v(xdut.xcore.xdst2_mid) v(xdut.xcore.xls_run.a) v(xdut.xcore.xls_run.b) v(xdut.xcore.xls_run.inb) v(xdut.xcore.xls_run.x1)
-+     v(xdut.xcore.xls_run.x2) v(xdut.xcore.xls_run_a) v(xdut.xcore.xls_run_b) v(xdut.xcore.xls_run_inb) v(xdut.xcore.xls_run_x1) v(xdut.xcore.xls_run_x2)
-+     v(xdut.xcore.xls_state.a) v(xdut.xcore.xls_state.b) v(xdut.xcore.xls_state.inb) v(xdut.xcore.xls_state.x1) v(xdut.xcore.xls_state.x2) v(xdut.xcore.xls_state_a)
-+     v(xdut.xcore.xls_state_b) v(xdut.xcore.xls_state_inb) v(xdut.xcore.xls_state_x1) v(xdut.xcore.xls_state_x2) v(xdut.xcore.xtoggle.delay) v(xdut.xcore.xtoggle.delayb)
-+     v(xdut.xcore.xtoggle.drive) v(xdut.xcore.xtoggle.equal) v(xdut.xcore.xtoggle.pk1) v(xdut.xcore.xtoggle.rc) v(xdut.xcore.xtoggle.rst1) v(xdut.xcore.xtoggle.rst2)
-+     v(xdut.xcore.xtoggle.runb) v(xdut.xcore.xtoggle.set1) v(xdut.xcore.xtoggle.setp) v(xdut.xcore.xtoggle.xn1) v(xdut.xcore.xtoggle.xn2) v(xdut.xcore.xtoggle.xp)
-+     v(xdut.xcore.xtoggle_delay) v(xdut.xcore.xtoggle_delayb) v(xdut.xcore.xtoggle_drive) v(xdut.xcore.xtoggle_equal) v(xdut.xcore.xtoggle_pk1) v(xdut.xcore.xtoggle_rc)
-+     v(xdut.xcore.xtoggle_rst1) v(xdut.xcore.xtoggle_rst2) v(xdut.xcore.xtoggle_runb) v(xdut.xcore.xtoggle_set1) v(xdut.xcore.xtoggle_setp) v(xdut.xcore.xtoggle_xn1)
-+     v(xdut.xcore.xtoggle_xn2) v(xdut.xcore.xtoggle_xp) v(xdut.xden.mid) v(xdut.xdhs1.mid) v(xdut.xdhs2.mid) v(xdut.xdls1.mid)
-+     v(xdut.xdls2.mid) v(xdut.xdsh1.mid) v(xdut.xdsh2.mid) v(xdut.xls_en.a) v(xdut.xls_en.b) v(xdut.xls_en.inb)
-+     v(xdut.xls_en.x1) v(xdut.xls_en.x2) v(xdut.xls_pol.a) v(xdut.xls_pol.b) v(xdut.xls_pol.inb) v(xdut.xls_pol.x1)
-+     v(xdut.xls_pol.x2) v(xdut.xls_short.a) v(xdut.xls_short.b) v(xdut.xls_short.inb) v(xdut.xls_short.x1) v(xdut.xls_short.x2)
++     v(xdut.top) v(xdut.xbias.a1) v(xdut.xbias.a2) v(xdut.xbias.g) v(xdut.xbias.pdb) v(xdut.xcore.c1)
++     v(xdut.xcore.c2) v(xdut.xcore.grs1) v(xdut.xcore.grs1b) v(xdut.xcore.grs2) v(xdut.xcore.grs2b) v(xdut.xcore.gst1)
++     v(xdut.xcore.gst1b) v(xdut.xcore.gst2) v(xdut.xcore.gst2b) v(xdut.xcore.ors1) v(xdut.xcore.ors2) v(xdut.xcore.ost1)
++     v(xdut.xcore.ost2) v(xdut.xcore.out1) v(xdut.xcore.out2) v(xdut.xcore.r) v(xdut.xcore.rb) v(xdut.xcore.s)
++     v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.sb) v(xdut.xcore.state) v(xdut.xcore.stateb) v(xdut.xcore.xbbm.o1a)
++     v(xdut.xcore.xbbm.o1b) v(xdut.xcore.xbbm.o1n) v(xdut.xcore.xbbm.o2a) v(xdut.xcore.xbbm.o2b) v(xdut.xcore.xbbm.o2c) v(xdut.xcore.xbbm.r1a)
++     v(xdut.xcore.xbbm.r1n) v(xdut.xcore.xbbm.r2a) v(xdut.xcore.xbbm.r2n) v(xdut.xcore.xbbm_o1a) v(xdut.xcore.xbbm_o1b) v(xdut.xcore.xbbm_o1n)
++     v(xdut.xcore.xbbm_o2a) v(xdut.xcore.xbbm_o2b) v(xdut.xcore.xbbm_o2c) v(xdut.xcore.xbbm_r1a) v(xdut.xcore.xbbm_r1n) v(xdut.xcore.xbbm_r2a)
++     v(xdut.xcore.xbbm_r2n) v(xdut.xcore.xclamp1.a) v(xdut.xcore.xclamp1.b) v(xdut.xcore.xclamp1.g) v(xdut.xcore.xclamp1.x) v(xdut.xcore.xclamp1.y)
++     v(xdut.xcore.xclamp1_a) v(xdut.xcore.xclamp1_b) v(xdut.xcore.xclamp1_g) v(xdut.xcore.xclamp1_x) v(xdut.xcore.xclamp1_y) v(xdut.xcore.xclamp2.a)
++     v(xdut.xcore.xclamp2.b) v(xdut.xcore.xclamp2.g) v(xdut.xcore.xclamp2.x) v(xdut.xcore.xclamp2.y) v(xdut.xcore.xclamp2_a) v(xdut.xcore.xclamp2_b)
++     v(xdut.xcore.xclamp2_g) v(xdut.xcore.xclamp2_x) v(xdut.xcore.xclamp2_y) v(xdut.xcore.xcmp1.cs) v(xdut.xcore.xcmp1.d1) v(xdut.xcore.xcmp1.d2)
++     v(xdut.xcore.xcmp1.e) v(xdut.xcore.xcmp1.f) v(xdut.xcore.xcmp1.o2) v(xdut.xcore.xcmp1.pdb) v(xdut.xcore.xcmp1_cs) v(xdut.xcore.xcmp1_d1)
++     v(xdut.xcore.xcmp1_d2) v(xdut.xcore.xcmp1_e) v(xdut.xcore.xcmp1_f) v(xdut.xcore.xcmp1_o2) v(xdut.xcore.xcmp1_pdb) v(xdut.xcore.xcmp2.cs)
++     v(xdut.xcore.xcmp2.d1) v(xdut.xcore.xcmp2.d2) v(xdut.xcore.xcmp2.e) v(xdut.xcore.xcmp2.f) v(xdut.xcore.xcmp2.o2) v(xdut.xcore.xcmp2.pdb)
++     v(xdut.xcore.xcmp2_cs) v(xdut.xcore.xcmp2_d1) v(xdut.xcore.xcmp2_d2) v(xdut.xcore.xcmp2_e) v(xdut.xcore.xcmp2_f) v(xdut.xcore.xcmp2_o2)
++     v(xdut.xcore.xcmp2_pdb) v(xdut.xcore.xdrs1.mid) v(xdut.xcore.xdrs1_mid) v(xdut.xcore.xdrs2.mid) v(xdut.xcore.xdrs2_mid) v(xdut.xcore.xdst1.mid)
++     v(xdut.xcore.xdst1_mid) v(xdut.xcore.xdst2.mid) v(xdut.xcore.xdst2_mid) v(xdut.xcore.xls_run.a) v(xdut.xcore.xls_run.b) v(xdut.xcore.xls_run.inb)
++     v(xdut.xcore.xls_run.x1) v(xdut.xcore.xls_run.x2) v(xdut.xcore.xls_run_a) v(xdut.xcore.xls_run_b) v(xdut.xcore.xls_run_inb) v(xdut.xcore.xls_run_x1)
++     v(xdut.xcore.xls_run_x2) v(xdut.xcore.xls_state.a) v(xdut.xcore.xls_state.b) v(xdut.xcore.xls_state.inb) v(xdut.xcore.xls_state.x1) v(xdut.xcore.xls_state.x2)
++     v(xdut.xcore.xls_state_a) v(xdut.xcore.xls_state_b) v(xdut.xcore.xls_state_inb) v(xdut.xcore.xls_state_x1) v(xdut.xcore.xls_state_x2) v(xdut.xcore.xtoggle.delay)
++     v(xdut.xcore.xtoggle.delayb) v(xdut.xcore.xtoggle.drive) v(xdut.xcore.xtoggle.equal) v(xdut.xcore.xtoggle.pk1) v(xdut.xcore.xtoggle.rc) v(xdut.xcore.xtoggle.rst1)
++     v(xdut.xcore.xtoggle.rst2) v(xdut.xcore.xtoggle.runb) v(xdut.xcore.xtoggle.set1) v(xdut.xcore.xtoggle.setp) v(xdut.xcore.xtoggle.xn1) v(xdut.xcore.xtoggle.xn2)
++     v(xdut.xcore.xtoggle.xp) v(xdut.xcore.xtoggle_delay) v(xdut.xcore.xtoggle_delayb) v(xdut.xcore.xtoggle_drive) v(xdut.xcore.xtoggle_equal) v(xdut.xcore.xtoggle_pk1)
++     v(xdut.xcore.xtoggle_rc) v(xdut.xcore.xtoggle_rst1) v(xdut.xcore.xtoggle_rst2) v(xdut.xcore.xtoggle_runb) v(xdut.xcore.xtoggle_set1) v(xdut.xcore.xtoggle_setp)
++     v(xdut.xcore.xtoggle_xn1) v(xdut.xcore.xtoggle_xn2) v(xdut.xcore.xtoggle_xp) v(xdut.xden.mid) v(xdut.xdhs1.mid) v(xdut.xdhs2.mid)
++     v(xdut.xdls1.mid) v(xdut.xdls2.mid) v(xdut.xdsh1.mid) v(xdut.xdsh2.mid) v(xdut.xls_en.a) v(xdut.xls_en.b)
++     v(xdut.xls_en.inb) v(xdut.xls_en.x1) v(xdut.xls_en.x2) v(xdut.xls_pol.a) v(xdut.xls_pol.b) v(xdut.xls_pol.inb)
++     v(xdut.xls_pol.x1) v(xdut.xls_pol.x2) v(xdut.xls_short.a) v(xdut.xls_short.b) v(xdut.xls_short.inb) v(xdut.xls_short.x1)
++     v(xdut.xls_short.x2)
 
 *------------------------------------------------------------------ analysis
 .save v(vdd) v(e1) v(emid) v(vref) v(pkt)
