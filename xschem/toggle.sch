@@ -13,12 +13,16 @@ T {0.6/0.13: runb, light load} -820 -80 0 0 0.2 0.2 {}
 T {1.5/0.13: set stack,
 0.2 ns at ss} -780 140 0 0 0.2 0.2 {}
 T {0.3/0.13: hold only, low leakage} -340 110 0 0 0.2 0.2 {}
+T {0.15/0.13: set1 at vss while
+run is low, loses to MP3 and MP4} -960 330 0 0 0.2 0.2 {}
 T {1/0.13: stateb rise, off the loop path} -380 -360 0 0 0.2 0.2 {}
 T {2.5/0.13: stack of three,
 stateb next to the output} 140 -270 0 0 0.2 0.2 {}
 T {0.3/0.13: run-low clear,
 slow is fine} 290 150 0 0 0.2 0.2 {}
 T {0.8/0.13: reset by cmp2} 410 230 0 0 0.2 0.2 {}
+T {0.15/0.13: rst1 at vdd while
+run is low, loses to MN6} 380 -400 0 0 0.2 0.2 {}
 T {0.5/0.13: drives the RC} 560 -60 0 0 0.2 0.2 {}
 T {rppd 0.5/44 um:
 pkt width above 2.4 ns at ff} 920 150 0 0 0.2 0.2 {}
@@ -46,6 +50,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -900 -10 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 110 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 100 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 200 0 0 {name=MN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -780 250 0 0 {name=MN17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 100 0 1 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -220 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -220 0 1 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -54,6 +59,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=MN5 l=0.13u w=0.8u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 1 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 100 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MP5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -380 0 0 {name=MP17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -220 0 0 {name=MP6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -120 0 0 {name=MP7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -10 0 0 {name=MP8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -114,6 +120,9 @@ C {lab_pin.sym} 2280 -220 0 0 {name=l34 lab=runb}
 C {lab_pin.sym} 2640 100 0 1 {name=l35 lab=runb}
 C {lab_pin.sym} 2700 -160 0 0 {name=l36 lab=state}
 C {lab_pin.sym} 2700 -100 0 0 {name=l37 lab=stateb}
+C {lab_pin.sym} -820 250 0 0 {name=l38 lab=runb}
+C {lab_pin.sym} 260 -380 0 0 {name=l39 lab=run}
+C {lab_pin.sym} 320 -330 0 1 {name=l40 lab=rst1}
 N -1040 -460 -880 -460 {lab=vdd}
 N -880 -460 -840 -460 {lab=vdd}
 N -840 -460 -440 -460 {lab=vdd}
@@ -122,7 +131,9 @@ N -400 -460 -140 -460 {lab=vdd}
 N -140 -460 -100 -460 {lab=vdd}
 N -100 -460 80 -460 {lab=vdd}
 N 80 -460 120 -460 {lab=vdd}
-N 120 -460 720 -460 {lab=vdd}
+N 120 -460 320 -460 {lab=vdd}
+N 320 -460 360 -460 {lab=vdd}
+N 360 -460 720 -460 {lab=vdd}
 N 720 -460 760 -460 {lab=vdd}
 N 760 -460 1280 -460 {lab=vdd}
 N 1280 -460 1320 -460 {lab=vdd}
@@ -136,7 +147,9 @@ N 2180 -460 2360 -460 {lab=vdd}
 N 2360 -460 2400 -460 {lab=vdd}
 N -1040 300 -880 300 {lab=vss}
 N -880 300 -840 300 {lab=vss}
-N -840 300 -600 300 {lab=vss}
+N -840 300 -760 300 {lab=vss}
+N -760 300 -730 300 {lab=vss}
+N -730 300 -600 300 {lab=vss}
 N -600 300 -500 300 {lab=vss}
 N -500 300 -400 300 {lab=vss}
 N -400 300 80 300 {lab=vss}
@@ -355,3 +368,14 @@ N 2460 100 2460 300 {lab=vss}
 N 2600 100 2640 100 {lab=runb}
 N 2700 -160 2760 -160 {lab=state}
 N 2700 -100 2760 -100 {lab=stateb}
+N -800 250 -820 250 {lab=runb}
+N -760 220 -760 150 {lab=set1}
+N -760 150 -600 150 {lab=set1}
+N -760 280 -760 300 {lab=vss}
+N -760 250 -730 250 {lab=vss}
+N -730 250 -730 300 {lab=vss}
+N 280 -380 260 -380 {lab=run}
+N 320 -410 320 -460 {lab=vdd}
+N 320 -380 360 -380 {lab=vdd}
+N 360 -380 360 -460 {lab=vdd}
+N 320 -350 320 -330 {lab=rst1}
