@@ -30,7 +30,9 @@ proc edge_device {generator name x y parameters} {
 # of the delay line, whose resistor follows on the right. The MIM sits over
 # the right-hand columns. Gate inputs cross the channel on five Metal3 tracks
 # T1 to T5; Metal2 straps run in a zone under the NMOS (N1) and over the
-# PMOS (P1, P2).
+# PMOS (P1, P2). The two keepers sit in line with a column whose gate they
+# share, the NMOS one under the runb column and the PMOS one over the first
+# run column.
 set yn       3.0
 set yp       6.3
 set height   11.2
@@ -155,11 +157,44 @@ proc strap {type y ends} {
         [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.13}]
 }
 
-strap n $n1 {4R 6R}
+strap n $n1 {5L 6R}
 strap n $n1 {7L 8R}
-strap p $p1 {1R 3R}
+strap p $p1 {2L 3R}
 strap p $p1 {10L 11R}
 strap p $p2 {11L 12R}
+
+#------------------------------------------------------------------ keepers
+# Each keeper takes its gate from the poly of the column above or below it,
+# and its left strip lands on that column's supply stub. Its right strip,
+# 0.285 um from the gate, reaches the stack node on Metal2. The straps above
+# keep off the strips that the keepers' stubs would cross.
+proc centre_device {generator name x y parameters} {
+    box 0 0 0 0
+    gencell sg13g2::$generator $name {*}$parameters guard 0 viasrc 0 viadrn 0 viagate 0 botc 0 topc 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+#   device        name  column  y    poly link   stack node
+foreach {generator name index y link node} {
+    sg13_lv_nmos  mn17  4       2.1  {2.3 2.6}   {1 R}
+    sg13_lv_pmos  mp17  1       7.9  {7.4 7.7}   {4 R}
+} {
+    set x $column($index)
+    centre_device $generator $name $x $y {w 0.15 l 0.13 nf 1}
+    lassign $link y1 y2
+    rect poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2
+    set type [string index $generator 8]
+    set xs [lsort -real [list [expr {$x + 0.285}] [at $type {*}$node]]]
+    foreach xc $xs {
+        square metal1 $xc $y 0.15
+        square via1 $xc $y 0.1
+    }
+    rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.13}] \
+        [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.13}]
+}
 
 #------------------------------------------------------------------ outputs
 # Every gate output crosses the channel once, and lands on its own input
