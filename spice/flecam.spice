@@ -18,13 +18,15 @@ xls_pol    pol    spol   spolb   vdd  vddh  vss        level_shifter
 xls_short  short  ssh    sshb    vdd  vddh  vss        level_shifter
 
 *------------------------------------------------------------------ drivers
-xden     sen    gen    genb    vddh  vss               driver
-xdhs1    spol   ghs1   ghs1b   vddh  vss               driver
-xdls2    spol   gls2   gls2b   vddh  vss               driver
-xdhs2    spolb  ghs2   ghs2b   vddh  vss               driver
-xdls1    spolb  gls1   gls1b   vddh  vss               driver
-xdsh1    ssh    gsh1   gsh1b   vddh  vss               driver
-xdsh2    ssh    gsh2   gsh2b   vddh  vss               driver
+* Not the core's driver: an on switch PMOS returns its channel charge through
+* its gate when the pins fall, so the last stage must hold the gate at VSS.
+xden     sen    gen    genb    vddh  vss               bridge_driver
+xdhs1    spol   ghs1   ghs1b   vddh  vss               bridge_driver
+xdls2    spol   gls2   gls2b   vddh  vss               bridge_driver
+xdhs2    spolb  ghs2   ghs2b   vddh  vss               bridge_driver
+xdls1    spolb  gls1   gls1b   vddh  vss               bridge_driver
+xdsh1    ssh    gsh1   gsh1b   vddh  vss               bridge_driver
+xdsh2    ssh    gsh2   gsh2b   vddh  vss               bridge_driver
 
 *------------------------------------------------------------------ bridge
 * POL = 0 is cathodic (VSTIM to E2, E1 to RET), POL = 1 anodic.
