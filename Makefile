@@ -170,6 +170,9 @@ electrode-faults: all
 	   signoff sim benches/records.toml electrode_range --corner typical,slow_cold,fast_hot --at rail=1 \
 	       --at r_electrode=$(ELECTRODE_OHMS) --samples 0 \
 	       --out build/electrode-faults/electrode_range -j $(JOBS) 2>&1 || echo "signoff sim exited with $$?"; \
+	   echo; echo "== electrode range, against the 10 kOhm electrode of each corner"; \
+	   $(PYTHON) model/records.py range --folder build/electrode-faults/electrode_range/spec/electrode_range 2>&1 \
+	       || echo "records range exited with $$?"; \
 	 } > doc/electrode_faults.txt
 	@echo "wrote doc/electrode_faults.txt"
 

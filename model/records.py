@@ -21,8 +21,7 @@ from measure import (MeasureError, bus_value, crossings, high_windows,  # noqa: 
 EDGE_SLACK = 0.1       # share of VDD that re-arms a logic edge
 TERMINAL_LAG = 5e-9    # s, from EN falling back to the last PKT edge it may still belong to
 SETTLE = 100e-9        # s, after the switch supply reaches its level
-NOMINAL_PACKET = 8e-12 * 0.3   # C, unit capacitor times VREF
-METERED_SPREAD = 0.1   # share of the nominal packet that still counts as metered
+METERED_SPREAD = 0.1   # share of the reference electrode's packet that still counts as metered
 PHASES = ("cathodic", "anodic")
 
 
@@ -128,16 +127,49 @@ def electrode_fault_figures(waves, packets=64):
     figures["complete"] = int(counted["cathodic"] == packets and counted["anodic"] == packets
                               and figures["count_at_end"] == 0 and figures["done"] == 1)
 
-    # An electrode whose current lifts S above VREF as soon as a path closes
-    # trips at once, and each packet then holds the current times the loop
-    # delay, about a third above the nominal packet where this first happens.
     total = sum(counted.values())
     if total:
         delivered = sum(figures[f"vstim_charge_{phase}_pc"] for phase in PHASES if counted[phase])
         figures["charge_per_packet_pc"] = delivered / total
-    figures["metered"] = int(figures["complete"] == 1 and figures["error_seen"] == 0 and total > 0
-                             and abs(figures["charge_per_packet_pc"] * 1e-12 / NOMINAL_PACKET - 1) <= METERED_SPREAD)
     return figures
+
+
+# ------------------------------------------------------------------ electrode range
+
+def electrode_range(runs):
+    """Rows of (corner, ohm, figures) with a verdict each. A pulse is metered
+    when it completes without an error and its charge per packet lies within
+    METERED_SPREAD of that of the corner's highest resistance. An electrode
+    whose current lifts S above VREF as soon as a path closes trips at once,
+    and each packet then holds the current times the loop delay, well above
+    the metered packet."""
+    reference = {}
+    for corner, ohm, figures in runs:
+        if corner not in reference or ohm > reference[corner][0]:
+            reference[corner] = (ohm, figures)
+    rows = []
+    for corner, ohm, figures in sorted(runs, key=lambda run: (run[0], run[1])):
+        base_ohm, base = reference[corner]
+        if base.get("complete") != 1 or base.get("error_seen") != 0 or "charge_per_packet_pc" not in base:
+            raise MeasureError(f"{corner}: the reference electrode of {base_ohm:g} Ohm is not metered")
+        ratio = figures["charge_per_packet_pc"] / base["charge_per_packet_pc"] if "charge_per_packet_pc" in figures else None
+        metered = int(figures["complete"] == 1 and figures["error_seen"] == 0
+                      and ratio is not None and abs(ratio - 1) <= METERED_SPREAD)
+        rows.append((corner, ohm, figures, ratio, metered))
+    return rows
+
+
+def range_limits(rows):
+    """Smallest metered and largest unmetered resistance at each corner."""
+    limits = {}
+    for corner, ohm, _, _, metered in rows:
+        low, high = limits.get(corner, (None, None))
+        if metered and (low is None or ohm < low):
+            low = ohm
+        if not metered and (high is None or ohm > high):
+            high = ohm
+        limits[corner] = (low, high)
+    return limits
 
 
 # ------------------------------------------------------------------ power-up
@@ -198,15 +230,47 @@ def power_up_command(folder):
                             deck["vdd_start_s"], deck["vdd_ramp_s"])
 
 
+def range_command(folder):
+    """The electrode range from every run folder of an electrode_range bench,
+    printed as a table. A folder's corner is its name before _r_electrode."""
+    runs = []
+    for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+        if "_r_electrode" not in run.name:
+            raise MeasureError(f"{run}: not a run of the electrode range")
+        ohm = log_figures(run / "run.log", ("electrode_ohm",))["electrode_ohm"]
+        runs.append((run.name.split("_r_electrode")[0], ohm, fault_command(run)))
+    if not runs:
+        raise MeasureError(f"{folder}: no run folders")
+    rows = electrode_range(runs)
+    lines = [f"{'corner':<12}{'ohm':>8}{'per clock':>11}{'error':>7}{'complete':>10}"
+             f"{'pC/packet':>11}{'of ref':>8}{'metered':>9}"]
+    for corner, ohm, figures, ratio, metered in rows:
+        share = f"{ratio:8.3f}" if ratio is not None else f"{'-':>8}"
+        packet = f"{figures['charge_per_packet_pc']:11.3f}" if "charge_per_packet_pc" in figures else f"{'-':>11}"
+        lines.append(f"{corner:<12}{ohm:8.0f}{figures['most_packets_per_clock']:11d}{figures['error_seen']:7d}"
+                     f"{figures['complete']:10d}{packet}{share}{metered:9d}")
+    for corner, (low, high) in range_limits(rows).items():
+        lines.append(f"{corner}: smallest metered {low:g} Ohm, largest aborted or wrongly metered "
+                     + (f"{high:g} Ohm" if high is not None else "none"))
+    return lines
+
+
 BENCHES = {"phase": phase_command, "fault": fault_command, "power_up": power_up_command}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of one recorded FLECAM run")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["range"])
+    parser.add_argument("--folder", help="run folder, or for range the folder of the runs (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
+    if arguments.bench == "range":
+        try:
+            print("\n".join(range_command(folder)))
+        except MeasureError as error:
+            print(f"records range: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         figures = BENCHES[arguments.bench](folder)
     except MeasureError as error:

@@ -201,33 +201,63 @@ def metered_waves(packet_pc, error=False):
     return waves
 
 
-def test_fault_nominal_packets_are_metered():
+def test_fault_charge_per_packet_over_both_phases():
     figures = records.electrode_fault_figures(metered_waves(2.4))
     assert figures["charge_per_packet_pc"] == pytest.approx(2.4, rel=2e-3)
-    assert figures["metered"] == 1
+    assert records.electrode_fault_figures(metered_waves(4.8))["charge_per_packet_pc"] == pytest.approx(4.8, rel=2e-3)
 
 
-def test_fault_packets_a_third_large_are_not_metered():
-    figures = records.electrode_fault_figures(metered_waves(3.2))
-    assert figures["charge_per_packet_pc"] == pytest.approx(3.2, rel=2e-3)
-    assert figures["metered"] == 0
+def range_runs(packets, corner="typical", reference=2.6):
+    """Electrode-range runs at one corner: the reference electrode of
+    10 kOhm and one run per (ohm, charge per packet, error, complete)."""
+    runs = [(corner, 10000.0, {"complete": 1, "error_seen": 0, "charge_per_packet_pc": reference})]
+    for ohm, charge, error, complete in packets:
+        runs.append((corner, ohm, {"complete": complete, "error_seen": error, "charge_per_packet_pc": charge}))
+    return runs
 
 
-def test_fault_metered_spread_on_either_side():
-    assert records.electrode_fault_figures(metered_waves(2.2))["metered"] == 1
-    assert records.electrode_fault_figures(metered_waves(2.6))["metered"] == 1
-    assert records.electrode_fault_figures(metered_waves(2.1))["metered"] == 0
-    assert records.electrode_fault_figures(metered_waves(2.7))["metered"] == 0
+def verdicts(rows):
+    return {(corner, ohm): metered for corner, ohm, _, _, metered in rows}
 
 
-def test_fault_aborted_pulse_is_not_metered():
-    figures = records.electrode_fault_figures(metered_waves(2.4, error=True))
-    assert figures["error_seen"] == 1
-    assert figures["metered"] == 0
+def test_range_against_the_corner_reference():
+    rows = records.electrode_range(range_runs([(5000.0, 2.8, 0, 1), (2000.0, 3.2, 0, 1)]))
+    assert verdicts(rows) == {("typical", 2000.0): 0, ("typical", 5000.0): 1, ("typical", 10000.0): 1}
+    ratio = {ohm: share for _, ohm, _, share, _ in rows}
+    assert ratio[5000.0] == pytest.approx(2.8 / 2.6)
 
 
-def test_fault_pulse_that_never_ends_is_not_metered():
-    assert records.electrode_fault_figures(fault_waves(anodic=False))["metered"] == 0
+def test_range_spread_on_either_side():
+    rows = records.electrode_range(range_runs([(6000.0, 2.4, 0, 1), (7000.0, 2.3, 0, 1),
+                                               (8000.0, 2.85, 0, 1), (9000.0, 2.9, 0, 1)]))
+    assert verdicts(rows) == {("typical", 6000.0): 1, ("typical", 7000.0): 0, ("typical", 8000.0): 1,
+                              ("typical", 9000.0): 0, ("typical", 10000.0): 1}
+
+
+def test_range_aborted_or_unfinished_is_not_metered():
+    rows = records.electrode_range(range_runs([(4000.0, 2.6, 1, 0), (3000.0, 2.6, 0, 0)]))
+    assert verdicts(rows)[("typical", 4000.0)] == 0
+    assert verdicts(rows)[("typical", 3000.0)] == 0
+
+
+def test_range_references_each_corner_on_its_own():
+    runs = range_runs([(5000.0, 2.9, 0, 1)], "typical", 2.6) + range_runs([(5000.0, 2.9, 0, 1)], "slow_cold", 2.9)
+    assert verdicts(records.electrode_range(runs)) == {
+        ("slow_cold", 5000.0): 1, ("slow_cold", 10000.0): 1, ("typical", 5000.0): 0, ("typical", 10000.0): 1}
+
+
+def test_range_limits_in_either_order():
+    rows = records.electrode_range(range_runs([(2000.0, 3.5, 0, 1), (4000.0, 2.6, 1, 0), (5000.0, 2.6, 0, 1)]))
+    assert records.range_limits(rows) == {"typical": (5000.0, 4000.0)}
+    rows = records.electrode_range(list(reversed(range_runs([(4000.0, 2.6, 1, 0), (2000.0, 3.5, 0, 1),
+                                                               (5000.0, 2.6, 0, 1)]))))
+    assert records.range_limits(rows) == {"typical": (5000.0, 4000.0)}
+
+
+def test_range_with_an_unmetered_reference_fails():
+    with pytest.raises(MeasureError):
+        records.electrode_range(range_runs([(5000.0, 2.6, 0, 1)], reference=2.6)[:1] + [
+            ("typical", 20000.0, {"complete": 0, "error_seen": 1, "charge_per_packet_pc": 2.6})])
 
 
 def test_fault_without_enable_fails():
@@ -358,3 +388,14 @@ def test_power_up_command_without_log_line_fails(tmp_path):
 
 def test_fault_command_without_raw_fails(tmp_path):
     assert records.main(["fault", "--folder", str(tmp_path)]) == 1
+
+
+def test_range_command_without_runs_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        records.range_command(tmp_path)
+
+
+def test_range_command_with_a_foreign_folder_fails(tmp_path):
+    (tmp_path / "typical_rail_1.0").mkdir()
+    with pytest.raises(MeasureError):
+        records.range_command(tmp_path)
