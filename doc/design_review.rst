@@ -865,9 +865,11 @@ schematics.
        ``delay_trip_ns`` is printed without a row. Known-answer tests with a
        lagging first stage, offsets of both signs and ringing on S.
 
-The stress check on the pulse deck found the two failures below, which the
-loop bench cannot reach because RUN never falls there. Neither is mended yet,
-and both stand in ``signoff/pending``.
+The stress check on the pulse and electrode-fault decks found the failures
+below, which the loop bench cannot reach because RUN never falls there and EN
+never opens on a moving electrode. The figures are from ``signoff sim`` runs of
+the pulse bench and the shorted-electrode deck at fast_hot on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -877,17 +879,78 @@ and both stand in ``signoff/pending``.
      - Failure and cause
      - Fix
    * - toggle
-     - 1.4168 V across MN2 at fast_hot, 1.3350 V at typical. When RUN falls
-       at the end of a phase, the stack node set1 between MN2 (gate CMP1)
-       and the RUN-gated MN3 floats and is pulled 0.12 to 0.14 V below VSS
-       as RUN falls and stateb rises, and it leaks back over tens of ns. The
-       coupling path has not been traced device by device.
-     - Not mended. Putting the RUN device on the stateb side of the stack,
-       or a keeper from set1 to VSS while RUN is low, are the candidates,
-       each with the layout and LVS of the toggle again.
+     - 1.4144 V across MN2 at fast_hot, 1.3350 V at typical. When RUN falls
+       at the end of a phase, MN3 (gate RUN) and MP5 (gate runb) turn off
+       and leave the stack nodes set1 and rst1 floating. The clear couples
+       set1 0.12 V below VSS for about 29 ns and rst1 up to 1.434 V.
+     - Two keepers, MN17 (0.15/0.13, set1 to VSS, gate runb) and MP17
+       (0.15/0.13, rst1 to VDD, gate run), off while RUN is high. MN2 now
+       holds 1.3200 V at fast_hot and 1.2000 V at typical, set1 dips 89 mV
+       for 0.11 ns. Loop delay and PKT width moved by under 2 ps. Drawn
+       inside the toggle's outline, DRC and LVS clean.
    * - bridge driver
-     - 3.6259 V across the HS1 driver's output PMOS at fast_hot, rail 1.
-       When EN opens at the end of the anodic phase, ghs1b is pulled 26 mV
-       below VSS and recovers over tens of ns. The coupling path has not
-       been traced.
-     - Not mended. The limit equals VDDH at fast_hot, as for ``stress_hv``.
+     - 3.6259 V across the HS1 driver's output PMOS at fast_hot, rail 1, and
+       3.7198 V across the HS2 driver's on the shorted electrode at the
+       over-rate abort. When EN opens, TOP and the pins fall, the 40/0.4 PMOS
+       of HS1 loses its inversion charge through ghs1b, and the driver's
+       1.2/0.45 last NMOS (about 1.2 kOhm) holds ghs1b at C dV/dt R below
+       VSS (-26 mV, and -136 to -144 mV at the abort) for as long as the pins
+       fall.
+     - A bridge driver cell of its own (``bridge_driver``, schematic only),
+       with a 32/0.45 last NMOS and a 16/0.4 last PMOS, and its middle
+       NMOS at 6/0.45 so that the switch opens no later. The drawn core
+       keeps its driver. Worst hv on the pulse deck 3.6098 V at fast_hot
+       (both rails), on the shorted electrode 3.6140 V. Residual -0.008 pC
+       and power 1.2607 mW at fast_hot rail 1, 0.9149 mW at typical rail 1.
+   * - bridge
+     - 3.6098 V across the SH1 and EN PMOS at fast_hot after the mend above.
+       At the polarity change the bridge makes before it breaks, the NMOS
+       channels of HS2 and LS1 dump their charge onto TOP and E1, which
+       float behind the 10 kOhm electrode, and hold them 10 mV below VSS
+       for tens of ns.
+     - Not mended. A charge-cancelling dummy in ``switch_bridge``, or the
+       short switches closed across the change, are the candidates. Both
+       change the metered path and need whole pulses at every corner.
+   * - bridge driver
+     - 3.6140 V on the shorted electrode. When EN closes, the pins rise
+       2.5 V in 1.5 ns, and the on NMOS of LS1 and HS2 return channel
+       charge through their gates against the 10/0.4 output PMOS, 12 to
+       14 mV above VDDH.
+     - Not mended. A stronger output stage slowed the opening by 70 to
+       220 ps at slow_cold, because the drawn level shifter cannot drive a
+       larger first stage.
+   * - clamp
+     - The first clamp already leaked 0.9 nA at 0.35 V and 2 nA at 0.40 V
+       at fast_hot, about 1 nA at the highest S of normal metering, because
+       its detector acted as a 0.5/3 um PMOS.
+     - A 0.5/8 um detector, below 1 nA up to 0.436 V.
+   * - clamp
+     - A level detector alone cannot be fast and leak little. To stay below
+       0.5 nA at 0.4 V it passes only about 0.3 uA near 1.1 V, and its
+       resistor's own capacitance then takes tens of ns to charge.
+     - 3 MOhm of rhigh for slow rises, and a capacitive step detector for
+       the steps of a shorted electrode.
+   * - clamp
+     - The first step detector, with a resistor to VSS, never fired: the
+       short repeats every 4 ns, so the detector node's average drifted up
+       and its steps peaked at only 0.3 to 0.5 V (S 1.290 V).
+     - An off hv NMOS (MR) only stops the node going below VSS, so it
+       follows S up from its last low point.
+   * - clamp
+     - Metal2 minimum-area errors on the two unconnected pads of MR.
+     - The pads were lengthened.
+   * - bias
+     - With the mirror gates held at VSS asleep, the planted slip of the
+       switch gates on pd no longer raises the standby current, because
+       the mirrors it leaves on carry nothing.
+     - The fault's row is ``wake_time``: awake the comparators get no tail
+       current and make no decision at typical and slow_cold.
+   * - loop delay
+     - The offset run first read the trip at the first stage's balance, but
+       under mismatch the second stage decided first, so two samples showed
+       no trip. Extrapolating the output's decision to zero slope leaves the
+       offset 0.45 to 0.5 mV high (a second offset run at 0.33 V, by hand,
+       slow_cold), up to 0.07 ns of delay in a sample.
+     - The offset is read at the output's half-VDD edge and extrapolated
+       with the loop run as the second point. The remaining error is stated,
+       not mended.
