@@ -200,8 +200,8 @@ switch supply (rail 1).
      - 20
      -
      - MHz
-   * - Electrode, series resistance
-     -
+   * - Electrode, series resistance (rail at VDDH)
+     - 6
      - 10
      -
      - kOhm
@@ -215,4 +215,13 @@ VDD must be up before VDDH and VSTIM are applied. With VDD down the EN
 shifter holds EN open, so the rail cannot reach the electrode, but the
 sequencer's outputs are undefined until VDD is up and rst_n has been applied.
 The power-up with VDDH and VSTIM first is recorded in doc/power_up.txt (make power-up).
+
+The smallest electrode resistance follows from ``make electrode-faults``
+(extracted core, rail 1, commit ba287b1, ``doc/electrode_faults.txt``), which
+judged whole pulses into 1 to 10 kOhm against the 10 kOhm electrode of each
+corner. Pulses were metered within 10 % from 5 kOhm at typical, 4 kOhm at
+slow_cold and 6 kOhm at fast_hot. Below that range the over-rate abort stops
+most pulses, but 1 and 2 kOhm at slow_cold and a shorted electrode at typical
+are neither metered nor aborted, so a lower resistance must be excluded by the
+system.
 

@@ -68,16 +68,14 @@ list in ``signoff/pending`` and is not yet made.
        over-rate and timeout.
      - clamp bench with a 0 Ohm electrode at rail 1 (row ``clamp_peak``, at
        most 1.32 V on S1 and S2) at every corner. ``make electrode-faults``
-       (extracted core, rail 1, fast_hot and slow_cold, with the over-rate
-       abort in the RTL) runs whole pulses into a 0 Ohm and a 1 kOhm
-       electrode. S1 and S2 peaked at 1.351 V at most. The over-rate abort
-       ended the cathodic phase after 13 packets (31 to 50 ns) with error raised
-       for the 0 Ohm electrode at both corners and for the 1 kOhm electrode
-       at fast_hot. The 1 kOhm electrode at slow_cold gives 9 packets a
-       clock period, as many as a healthy electrode at fast_hot, so the pulse
-       completed with 64 packets a phase and 6.9 pC a packet (440 pC a phase
-       against 154 to 186 pC for the 10 kOhm electrode). The rate limit
-       cannot tell these apart, and the case stays open.
+       (extracted core with the redrawn clamp, rail 1, every corner, with
+       the over-rate abort in the RTL) runs whole pulses into a 0 Ohm
+       electrode and into 1 to 10 kOhm. S1 and S2 peaked at 1.145 V at most.
+       The over-rate abort ended the shorted electrode's cathodic phase after
+       13 packets at slow_cold and fast_hot, but at typical the short gives
+       exactly 12 packets a clock period and completes with 8.7 pC a packet.
+       1 and 2 kOhm at slow_cold are metered wrongly without an abort
+       (finding A7, section 8). Both cases stay open.
    * - R6
      - A combinational terminal decode of the PKT counter glitches at
        multi-bit steps and reaches the clock domain unsynchronised.
@@ -864,6 +862,21 @@ schematics.
        balance). The row ``loop_delay_from_vref`` is gone, and
        ``delay_trip_ns`` is printed without a row. Known-answer tests with a
        lagging first stage, offsets of both signs and ringing on S.
+   * - A7
+     - With an electrode below about VSTIM R / VREF, S starts above VREF,
+       every packet lasts one loop delay, and the 1 kOhm electrode at
+       slow_cold delivered 440 pC a phase with no abort. Above that, a lower
+       resistance raises the packet rate toward the over-rate limit.
+     - Nothing is built, because detecting the immediate trip needs the
+       judgement window of the packet servo. The range that meters
+       correctly is recorded, so that the datasheet can state it.
+     - ``make electrode-faults`` (1 to 10 kOhm at every corner, rail 1,
+       ``doc/electrode_faults.txt``): metered from 5 kOhm at typical,
+       4 kOhm at slow_cold and 6 kOhm at fast_hot, within 10 % of the
+       10 kOhm packet. Below that the over-rate check aborts, except 1 and
+       2 kOhm at slow_cold (6.8 and 5.2 pC a packet) and the shorted
+       electrode at typical (12 packets a clock, 8.7 pC a packet), which
+       are neither metered nor aborted. Listed in ``signoff/pending``.
 
 The stress check on the pulse and electrode-fault decks found the failures
 below, which the loop bench cannot reach because RUN never falls there and EN

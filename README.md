@@ -279,6 +279,35 @@ typical pulse at rail 1 took 431 s of analysis with every node saved and 451 s
 without, run side by side, which is within the spread between runs. The check
 itself takes a few seconds.
 
+### 2.4 Electrode range
+
+A low electrode resistance is not metered as the packet charge assumes. Below
+about VSTIM R / VREF (2.6 kOhm at a 3.3 V rail, with R the sense resistor),
+S already stands above VREF when a path closes, so each packet lasts one loop
+delay and holds the current times that delay. Somewhat above it, the packet
+rate rises until the over-rate abort (more than 12 packets in one clock
+period) stops a pulse whose packets are still correct. `make electrode-faults`
+runs whole pulses at rail 1 into 1 to 10 kOhm with 100 nF at every corner and
+judges each against the 10 kOhm electrode of its corner. A pulse counts as
+metered when it completes without error and its charge per packet lies within
+10 % of that electrode's. The record was made on the extracted core before the
+toggle keepers and the bridge driver were added (commit ba287b1,
+`doc/electrode_faults.txt`), and the range is listed below.
+
+| Corner | Smallest metered | Largest not metered | Below the smallest metered |
+|---|---|---|---|
+| typical | 5 kOhm | 4 kOhm | 1 to 4 kOhm aborted by the over-rate check |
+| slow_cold | 4 kOhm | 3 kOhm | 3 kOhm aborted; 2 kOhm completes with 5.2 pC a packet and 1 kOhm with 6.8 pC, without an abort |
+| fast_hot | 6 kOhm | 5 kOhm | 1 to 5 kOhm aborted by the over-rate check |
+
+The electrode must therefore be at least 6 kOhm in series with its
+capacitance. The shorted electrode is aborted after 13 packets at slow_cold
+and fast_hot, but at typical it gives exactly 12 packets a clock period, so the
+over-rate check does not fire and the pulse completes with 8.7 pC a packet
+(556 pC a phase). Detecting a comparator that is already high when its path
+closes needs the judgement window of the planned packet servo (architecture
+section 9) and is not built, so both cases stand in `signoff/pending`.
+
 ## 3. Pins
 
 The macro pins are listed below. Digital inputs are 1.2 V and come from the
@@ -348,7 +377,8 @@ packets (`doc/long_pulse.txt`). `make clock-phase` steps the electrode
 resistance so that the terminal PKT edge lands at six phases of the clock
 (`doc/clock_phase.txt`), `make power-up` brings VDDH and VSTIM up before VDD
 (`doc/power_up.txt`), and `make electrode-faults` runs whole pulses into a
-shorted and a 1 kOhm electrode (`doc/electrode_faults.txt`, decks in
+shorted electrode and into 1 to 10 kOhm at every corner, and prints the
+electrode range (`doc/electrode_faults.txt`, decks in
 `tests/cases/`).
 
 ## 5. Repository
@@ -374,6 +404,7 @@ in `signoff/pending`, which `make test` prints before the sign-off run. The
 main open parts are the delivery sweep and the document of the error model,
 a model of the current term that meets the precharged long-pulse check, the
 injection at the phase edges of each polarity in the Monte Carlo, the comparator
-noise estimate, the circuit fault that moves a figure of the model, the 1 kOhm
-electrode at slow_cold that the over-rate abort does not catch, and the
-datasheet.
+noise estimate, the circuit fault that moves a figure of the model, the
+electrodes below the metered range that are neither metered nor aborted
+(section 2.4), the stress rows that the loop, pulse and clamp decks miss at
+fast_hot, and the datasheet.
