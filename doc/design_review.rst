@@ -808,9 +808,8 @@ schematics.
        within 0.3 ns of the release (a scratch run of the wake deck). Row
        ``wake_time``: 5.69 to 6.80 ns over the corners, against 5.03 ns
        before, no spurious edge, also over 10 seeds at each corner. The
-       fault ``bias_gate_on_pd`` now leaves the comparators without tail
-       current awake and is caught by ``wake_time`` (no decision at typical
-       and slow_cold).
+       planted fault is now ``bias_switch_gate_on_pdb`` (MPS gated by pdb),
+       which conducts asleep and gives 27 to 45 uA of standby current.
    * - A2
      - The clamp's onset was near 1.4 V. With a shorted electrode at
        fast_hot, rail 1, its gate peaked at 0.28 V while S1 reached
@@ -954,10 +953,13 @@ core.
      - The pads were lengthened.
    * - bias
      - With the mirror gates held at VSS asleep, the planted slip of the
-       switch gates on pd no longer raises the standby current, because
-       the mirrors it leaves on carry nothing.
-     - The fault's row is ``wake_time``: awake the comparators get no tail
-       current and make no decision at typical and slow_cold.
+       mirror switch gates on pd no longer raised the standby current,
+       because the mirrors it left on carry nothing. Awake it left the
+       comparators without tail current, but a missing decision prints no
+       figure, and signoff counts a row with no value as an error, not a
+       catch.
+     - The planted slip is the reference switch MPS gated by pdb, which
+       conducts asleep, so that ``powerdown_current`` reads 27 to 45 uA.
    * - loop delay
      - The offset run first read the trip at the first stage's balance, but
        under mismatch the second stage decided first, so two samples showed
