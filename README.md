@@ -41,86 +41,85 @@ The table below gives the worst figure of each row of the specification and of
 the project's own rows over the corners typical (tt, 1.2 V, 3.3 V, 27 C),
 slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 85 C), at
 the 1.0 V rail (rail 0) and at the switch supply (rail 1). The figures come
-from the run `signoff run signoff/flecam.toml` of 2026-12-22 on this tree (the
-same benches that CI runs), in which the metering core and its drawn leaves
-are simulated as extracted by Magic with wiring capacitance, and the bias
-block, the bridge with its shifters and drivers, and the sequencer from their
-schematics. The schematic column gives the earlier sign-off run of the same
-benches on the schematic netlists with estimated wire loads, before the core
-was drawn. The rows of the error model, the sequencer benches and the flow
-are from `signoff sim` runs of the model, mc, logic, reset and flow benches
-of 2026-12-22 on the extracted core. The loop-delay rows, counted from the
-comparator's input since then, and the stress rows of the pulse and clamp
-decks are from `signoff sim` runs of the loop, pulse and clamp benches of
-2026-12-22 on the extracted core (section 2.3). The whole sign-off run has not
-been repeated since these were added.
+from `signoff run signoff/flecam.toml` in the CI run (`.ci/run` in a fresh
+clone) of commit 7155431 on 2026-12-23, whose benches are those of this tree.
+In that run the metering core and its drawn leaves are simulated as extracted
+by Magic with wiring capacitance, and the bias block, the bridge with its
+shifters and drivers, and the sequencer from their schematics (signoff labels
+such rows "on the schematic"). The model, mc, logic, reset and flow rows come
+from the project's own command benches in the same run. Figures of the earlier
+designs are kept in `doc/design_review.rst`.
 
-| Row | Limit | Worst, extracted core | Where | Schematic | Status |
-|---|---|---|---|---|---|
-| loop_delay | at most 5 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | met |
-| swap_gap | at most 1 ns | 0 ns | every corner and rail | 0 ns | met |
-| residual | -4 to 4 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met |
-| residual_mismatch | -4 to 4 pC (3 sigma) | -0.011 pC | typical, rail 1, 30 samples | | met |
-| wake_time | at most 1000 ns | 5.03 ns | slow_cold | 3.99 ns | met |
-| wake_spurious | 0 | 0 | every corner | 0 | met |
-| powerdown_current | at most 1 uA | 0.451 uA | fast_hot | 0.452 uA | met |
-| pulsing_power | at most 1.4 mW | 0.914 mW | typical, rail 1 | 0.905 mW | met |
-| model_delivered | -3 to 3 % | -0.51 % | fast_hot, rail 1 | | met |
-| pulse_count | 0 | 0 | typical, both rails | 0 | met |
-| pulse_complete | 1 | 1 | every corner and rail | 1 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | no corners | | met |
-| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.13 ns | fast corner, hold | | met |
-| model_residual_4095 (project) | -4 to 4 pC | -15.1 pC | typical, rail 1 (model) | | open |
-| loop_delay_stretch | at most 3 ns | 3.59 ns | slow_cold, rail 0 | 3.02 ns | missed (stretch, gates nothing) |
-| residual_stretch | -1 to 1 pC | -0.023 pC | fast_hot, rail 1 | -0.021 pC | met (stretch) |
-| break_margin (project) | at least 0 ns | 0.247 ns | fast_hot, rail 0 | 0.220 ns | met |
-| terminal_overrun (project) | 0 | 0 | every corner and rail | 0 | met |
-| charge_slope (project) | -20 to 20 fC/V | -21.2 fC/V | typical, rail 1 | -15.6 fC/V | open |
-| pkt_width (project) | at least 2 ns | 2.66 ns | fast_hot, rail 1 | 2.37 ns | met |
-| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.62 ns | slow_cold, rail 0 | | met |
-| comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -20.0 to 21.4 mV | typical | -15.2 to 15.7 mV | met |
-| wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | 0 | met |
-| clamp_peak (project) | at most 1.32 V | 1.14 V | fast_hot, rail 1 | | met |
-| comparator_delay (project) | at most 1.4 ns | 1.60 ns | slow_cold | 1.23 ns | open |
-| iref_pin_asleep (project) | 0.2 to 0.8 V | 0.43 to 0.52 V | fast_hot, slow_cold | same | met |
-| stress_lv (project) | at most 1.32 V | 1.3220 V | fast_hot, rail 0 | 1.3233 V | open |
-| stress_hv (project) | at most 3.6 V | 3.6101 V | fast_hot, rail 1 | 3.6104 V | open |
-| stress_lv_pulse (project) | at most 1.32 V | 1.4168 V | fast_hot, rail 0 | | open |
-| stress_hv_pulse (project) | at most 3.6 V | 3.6259 V | fast_hot, rail 1 | | open |
-| stress_lv_clamp (project) | at most 1.32 V | 1.3221 V | fast_hot, rail 1 | | open |
-| stress_hv_clamp (project) | at most 3.6 V | 3.6171 V | fast_hot, rail 1 | | open |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| loop_delay | at most 5 ns | 3.59 ns | slow_cold, rail 0 | met |
+| swap_gap | at most 1 ns | 0 ns | every corner and rail | met |
+| residual | -4 to 4 pC | -0.0095 pC | fast_hot, rail 1 | met |
+| residual_mismatch | -4 to 4 pC (3 sigma) | -0.0117 pC | typical, rail 1, 30 samples (model) | met |
+| wake_time | at most 1000 ns | 6.80 ns | slow_cold | met |
+| wake_spurious | 0 | 0 | every corner | met |
+| powerdown_current | at most 1 uA | 0.424 uA, IREF pin counted | fast_hot | met |
+| pulsing_power | at most 1.4 mW | 0.915 mW | typical, rail 1 | met |
+| model_delivered | -3 to 3 % | -0.31 % | fast_hot, rail 1 (model) | met |
+| pulse_count | 0 | 0 | typical, both rails | met |
+| pulse_complete | 1 | 1 | every corner and rail | met |
+| logic_bench, logic_reset | 0 | 0, 0 | no corners | met |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.13 ns | fast corner, hold | met |
+| model_residual_4095 (project) | -4 to 4 pC | -15.0 pC | typical, rail 1 (model) | open |
+| loop_delay_stretch | at most 3 ns | 3.59 ns | slow_cold, rail 0 | missed (stretch, gates nothing) |
+| residual_stretch | -1 to 1 pC | -0.0095 pC | fast_hot, rail 1 | met (stretch) |
+| break_margin (project) | at least 0 ns | 0.247 ns | fast_hot, rail 0 | met |
+| terminal_overrun (project) | 0 | 0 | every corner and rail | met |
+| charge_slope (project) | -20 to 20 fC/V | -19.7 fC/V (up to +18.3) | typical, rail 1 | met |
+| pkt_width (project) | at least 2 ns | 2.66 ns | fast_hot, rail 1 | met |
+| loop_delay_mismatch (project) | at most 5 ns, 10 seeds | 3.62 ns | slow_cold, rail 0 | met |
+| comparator_offset (project) | 3 sigma within 30 mV, 30 seeds | -19.7 to 16.1 mV | typical | met |
+| wake_spurious_mismatch (project) | 0, 10 seeds | 0 | typical | met |
+| clamp_peak (project) | at most 1.32 V | 1.14 V | fast_hot, rail 1 | met |
+| comparator_delay (project) | at most 1.4 ns | 1.60 ns | slow_cold | open |
+| iref_pin_asleep (project) | -10 to 50 mV below VDD | 0.0001 to 0.007 mV | slow_cold, fast_hot | met |
+| iref_current_asleep (project) | -0.01 to 0.01 uA | 0.0005 uA | fast_hot | met |
+| stress_lv (project) | at most 1.32 V | 1.3221 V | fast_hot, rail 0 | open, out of reach |
+| stress_hv (project) | at most 3.6 V | 3.6027 V | fast_hot, rail 1 | open, out of reach |
+| stress_lv_pulse (project) | at most 1.32 V | 1.3221 V | fast_hot, rail 0 | open |
+| stress_hv_pulse (project) | at most 3.6 V | 3.6098 V | fast_hot, rail 0 | open |
+| stress_lv_clamp (project) | at most 1.32 V | 1.3224 V | fast_hot, rail 1 | open |
+| stress_hv_clamp (project) | at most 3.6 V | 3.6140 V | fast_hot, rail 1 | open |
 
 The loop delay is counted from the comparator's input: from the VREF crossing
 of S at a corner, and in a mismatch sample from the crossing of VREF plus that
-sample's own comparator offset (section 2.3). The schematic figures of the
-loop-delay rows are those of the same measure in the earlier run. The residual is
-small because both phases use each path equally often. The charge slope is
-measured from two loop runs 0.1 V apart at a tolerance of 1e-4 over every
-packet both runs complete. On the extracted core it runs from -21.2 fC/V
-(typical, rail 1) to +19.2 fC/V (fast_hot, rail 0). At every corner rail 1
-lies 21 to 25 fC/V below rail 0, so no value of the sense resistor holds both
-rails within the row. The comparator alone takes 1.45 to 1.60 ns on its
-extracted layout against its 1.4 ns budget, while the loop it feeds holds with
-28 % margin. The two stress rows of the loop bench miss by 2.0 mV and 10.1 mV
-at fast_hot, where VDD and VDDH equal the limits, and those of the clamp deck
-by 2.1 mV and 17.1 mV. The pulse deck misses by 96.8 mV and 25.9 mV, for
-causes that the loop bench never reaches (section 2.3). These rows stay open
-with their causes and attempts in `signoff/pending`.
+sample's own comparator offset (section 2.3). The residual is small because
+both phases use each path equally often. The charge slope is measured from two
+loop runs 0.1 V apart at a tolerance of 1e-4 over every packet both runs
+complete, and runs from -19.7 fC/V (typical, rail 1) to +18.3 fC/V. It was
+-21.2 fC/V before the bridge driver of section 2.3 and the redrawn clamp. At
+every corner rail 1 lies about 20 fC/V below rail 0, so the row holds with
+little margin and no value of the sense resistor centres both rails. The
+comparator alone takes 1.46 to 1.60 ns on its extracted layout against its
+1.4 ns budget, while the loop it feeds holds with 28 % margin.
 
-The clamp was redrawn after that run, and the `clamp_peak` row now holds S1
-and S2 to the 1.32 V that the thin-oxide stress rating allows the comparator
-input. Its figures are from `signoff sim` runs of the clamp bench on the
-extracted core of this tree, 1.05 V at typical, 0.98 V at slow_cold and
-1.14 V at fast_hot (1.15 V at fast_cold and 0.96 V at fast_hot_low, recorded
-outside CI). A capacitive step detector lifts the clamp's gate above 0.8 V
-within 0.5 ns of S passing 0.9 V at fast_hot, and a level detector behind
-3 MOhm of rhigh holds it on for slow rises. A DC sweep of the clamp schematic
-alone, run by hand with the kit's corner models and not part of CI, gives a
-static onset (10 uA) of 1.07 to 1.12 V over typical, slow_cold, fast_hot and
-fast_cold, and at fast_hot a leakage of 0.42 nA with S at 0.361 V, the highest
-S of normal metering on the loop bench, staying below 1 nA up to 0.436 V.
-Against the previous clamp, the loop bench moved by at most 4.8 fC in charge_pc,
-2.5 fC/V in the charge slope and 2 ps in delay_ns at typical and fast_hot.
+The stress rows miss only at fast_hot, where VDD and VDDH equal their limits:
+by 2.1 to 2.4 mV on the lv side, across comparator 1's MND, whose pdb node
+sits a few mV above VDD after the power-down release, and by 2.7 to 14 mV on
+the hv side. `stress_lv` and `stress_hv` carry `out_of_reach` with the records
+of three attempts (`doc/attempts/`). The pulse and clamp rows stay open with
+their causes in `signoff/pending`.
+
+The `clamp_peak` row holds S1 and S2 to the 1.32 V that the thin-oxide stress
+rating allows the comparator input. The clamp gives 1.05 V at typical, 0.98 V
+at slow_cold and 1.14 V at fast_hot in the CI run (1.15 V at fast_cold and
+0.96 V at fast_hot_low from `signoff sim` runs of the clamp bench outside CI).
+A capacitive step detector lifts the clamp's gate above 0.8 V within 0.5 ns of
+S passing 0.9 V at fast_hot, and a level detector behind 3 MOhm of rhigh holds
+it on for slow rises. A DC sweep of the clamp schematic alone, run by hand with
+the kit's corner models and not part of CI, gives a static onset (10 uA) of
+1.07 to 1.12 V over typical, slow_cold, fast_hot and fast_cold, and at
+fast_hot a leakage of 0.42 nA with S at 0.361 V, the highest S of normal
+metering on the loop bench, staying below 1 nA up to 0.436 V.
+
+In power-down the bias block cuts the reference current and lifts IREF to VDD,
+and every bench feeds IREF from a PMOS mirror on its own supply, so that
+`powerdown_current` counts the pin with VDD and VDDH.
 
 ### 2.1 Layout of the metering core
 
@@ -136,7 +135,7 @@ the pins on the lower edge. The picture below is written by `make layout-png`.
 
 ![metering core](doc/layout_flecam_core.png)
 
-The run `signoff run signoff/flecam_core.toml` of 2026-12-22 on this tree found
+The run `signoff run signoff/flecam_core.toml` in the CI run of commit 40086d9 found
 the core and each leaf clean in the kit's KLayout DRC deck and matched in LVS,
 and the planted layout fault caught. Its loop bench simulates the extracted
 core alone, with ideal stand-ins for the bias block and the bridge, which are
@@ -165,9 +164,9 @@ The core's own rows in that run are listed below.
 | core_loop_delay_stretch | at most 3 ns | 3.57 ns | slow_cold, rail 0 | missed (stretch) |
 
 The loop delay of the core rows is counted from the VREF crossing of S, as
-for `loop_delay`. Its figure is from `signoff sim signoff/flecam_core.toml
-loop` at slow_cold, rail 0, of 2026-12-22; the other corners were not rerun
-with it.
+for `loop_delay`, and runs from 2.40 to 3.57 ns over the corners and rails in
+the CI run of commit 40086d9 (`signoff run signoff/flecam_core.toml`, SIGNOFF
+PASS, with the redrawn clamp and the toggle keepers).
 
 `signoff extract` writes the core as one flat subcircuit in which a net x1/n of
 the schematic is named x1_n, so that the node `xdut.xcore.xcmp1.d1` of a
@@ -253,25 +252,34 @@ terminal pair stays without a break more than 1 uV beyond 1.32 V or 3.6 V
 (`stress_lv_beyond_ns`, `stress_hv_beyond_ns`). The post log names the device
 of each. The 1 uV keeps a node held at a rail equal to the limit, which reads
 a few tenths of a uV above it, from counting for its whole high time. The
-worst run of each deck is listed below.
+worst held figures of each deck are listed below, first from the `signoff sim`
+runs of 2026-12-22 that found the faults, then from the CI run of commit
+7155431 with the toggle keepers and the bridge driver.
 
-| Deck | Held lv (V) | Held hv (V) | Peak lv (V) | Peak hv (V) | Beyond lv, hv (ns) |
-|---|---|---|---|---|---|
-| loop | 1.3220 | 3.6102 | 1.511 | 4.017 | 29.8, 35.2 |
-| pulse | 1.4168 | 3.6259 | 1.513 | 4.017 | 153, 140 |
-| clamp | 1.3221 | 3.6171 | 1.504 | 4.001 | 29.8, 17.6 |
+| Deck | Held lv, hv (V), before | Held lv, hv (V), CI run | Worst devices in the CI run |
+|---|---|---|---|
+| loop | 1.3220, 3.6102 | 1.3221, 3.6027 | comparator 1 MND; bridge gates |
+| pulse | 1.4168, 3.6259 | 1.3221, 3.6098 | comparator 1 MND; SH1 PMOS |
+| clamp | 1.3221, 3.6171 | 1.3224, 3.6140 | comparator 1 MND; LS1 driver output PMOS |
 
-Every worst figure comes from fast_hot. In the pulse deck, the toggle's stack
-node set1 floats 0.12 to 0.14 V below VSS for tens of ns after RUN falls at the
-end of each phase, so MN2 holds 1.4168 V (1.3350 V at typical), and the HS1
-driver's gate ghs1b is pulled 26 mV below VSS when EN opens. The lv peak is
-the comparator's pdb dipping 0.19 V below VSS at the power-down release, and
-the hv peak is the ST1 driver's gate gst1b dipping 0.42 V below VSS as ST1
-closes, each for 0.2 to 0.3 ns. At fast_hot the time beyond a limit is set by
-nodes that sleep tens of uV beyond a rail, such as PD against the comparator's
-first-stage drains. The shorted electrode of `make electrode-faults` (run once
-with the check, at fast_hot, rail 1) holds 3.7148 V across the HS2 driver's
-output PMOS and 1.3239 V across a core lv device after the over-rate abort.
+Every worst figure comes from fast_hot. In the pulse deck the toggle's stack
+node set1 floated 0.12 to 0.14 V below VSS for tens of ns after RUN fell at
+the end of each phase, so MN2 held 1.4168 V (1.3350 V at typical). Two keepers
+(MN17 and MP17, 0.15/0.13 um, on while RUN is low) now hold set1 and rst1, and
+MN2 holds 1.3200 V. When EN opened, the HS1 driver's gate ghs1b was held 26 mV
+below VSS by the channel charge of the 40/0.4 um PMOS switch through the
+driver's 1.2/0.45 um last NMOS. The bridge now has its own driver cell
+(`bridge_driver`, schematic only) with a 32/0.45 um last NMOS and a 16/0.4 um
+last PMOS. What remains is the polarity change, where the NMOS channels of HS2
+and LS1 leave TOP and E1 10 mV below VSS behind the electrode (3.6098 V across
+the SH1 and EN PMOS), and the shorted electrode's step, which lifts the on NMOS
+gates 12 to 14 mV above VDDH (3.6140 V). The lv peak is the comparator's pdb
+dipping 0.19 V below VSS at the power-down release, and the hv peak is the ST1
+driver's gate gst1b dipping 0.42 V below VSS as ST1 closes, each for 0.2 to
+0.3 ns. The electrode-fault decks were recorded before the keepers and the
+bridge driver (`doc/electrode_faults.txt`), and the shorted electrode at
+fast_hot then held 1.3916 V and 3.7198 V. With the bridge driver it holds
+3.6140 V on the hv side (`signoff sim`, outside CI).
 
 The saved nodes make the pulse raw file 39 MB at rail 1 and 63 to 67 MB at
 rail 0 (171 vectors), against 6.7 MB before, and the clamp raw file 12 MB. The
@@ -367,7 +375,7 @@ xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
 ```
 
 The sequencer's default wake-up is 4 clocks (200 ns at 20 MHz), set from the
-slowest measured wake-up of 5.03 ns (slow_cold, extracted core) with a wide margin.
+slowest measured wake-up of 6.80 ns (slow_cold, CI run of commit 7155431) with a wide margin.
 
 Runs too long for CI are make targets whose output is kept in `doc/`:
 `make -j 3 crossings` runs the loop, wake and standby benches at the crossing
