@@ -877,6 +877,19 @@ schematics.
        electrode at typical (12 packets a clock, 8.7 pC a packet), which
        are neither metered nor aborted. Listed in ``signoff/pending``.
 
+The whole CI (``.ci/run`` in a fresh clone with an empty HOME) was run on the
+repaired circuit twice at the same time on one eight-core machine: on six
+cores (``taskset -c 2-7``, commit 40086d9) it was green in 30 min 2 s, with
+SIGNOFF OPEN on flecam.toml and SIGNOFF PASS on flecam_core.toml, and under
+``taskset -c 0,1`` (commit 7155431, which differs only in one open item) it
+ran 72 min 8 s to the end of flecam.toml's sign-off, which failed there only
+on the open item of the charge slope that 40086d9 removes, so flecam_core.toml
+was not reached. That configuration took about 1.5 min of the six-core run and
+would take about 5 min on two cores, so the two-core CI is near 77 min, over
+its 75 min target. The loop bench's third run, the full saves of the pulse
+deck and the clamp deck at rail 0 add to the earlier 64 min 46 s on two
+cores.
+
 The stress check on the pulse and electrode-fault decks found the failures
 below, which the loop bench cannot reach because RUN never falls there and EN
 never opens on a moving electrode. The figures are from ``signoff sim`` runs of
