@@ -13,14 +13,19 @@ capacitors. A continuous-time comparator watches each capacitor against VREF.
 When the active one reaches VREF, a toggle swaps the paths, the full capacitor
 is reset and a 12-bit up/down counter in the sequencer records one packet. The
 cathodic phase counts up to the target and the anodic phase counts back to
-zero, which balances each biphasic pulse to within 4 pC. Between pulses the
-macro sleeps, and it wakes within 1 us.
+zero, which balances a 64-packet biphasic pulse to within 4 pC at every
+sign-off corner. Longer pulses drift: the error model puts the longest pulse
+within 4 pC at 2118 packets (typical, rail at VDDH) and leaves -15.0 pC after
+4095 packets there. The packet count is from ``signoff sim`` of the model
+bench on the extracted core on 2026-12-22, and the residual from the sign-off
+run of commit 7155431, which does not record the packet count. Between pulses
+the macro sleeps, and it wakes within 1 us.
 
 Each unit capacitor sits behind a sense resistor of about 240 Ohm (rppd) from
 its sensed node, which carries the steering switch, the comparator input and
 the clamp. The comparator therefore trips early by R C, which cancels most of
 the loop delay's share of the packet and keeps the packet nearly independent
-of the electrode voltage over a long pulse.
+of the electrode voltage.
 
 2. Block diagram
 ----------------
