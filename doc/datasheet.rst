@@ -15,11 +15,9 @@ is reset and a 12-bit up/down counter in the sequencer records one packet. The
 cathodic phase counts up to the target and the anodic phase counts back to
 zero, which balances a 64-packet biphasic pulse to within 4 pC at every
 sign-off corner. Longer pulses drift: the error model puts the longest pulse
-within 4 pC at 2118 packets (typical, rail at VDDH) and leaves -15.0 pC after
-4095 packets there. The packet count is from ``signoff sim`` of the model
-bench on the extracted core on 2026-12-22, and the residual from the sign-off
-run of commit 7155431, which does not record the packet count. Between pulses
-the macro sleeps, and it wakes within 1 us.
+within 4 pC at 2120 packets (typical, rail at VDDH) and leaves -15.0 pC after
+4095 packets there (model bench of the sign-off run of commit 6093d4b,
+extracted core). Between pulses the macro sleeps, and it wakes within 1 us.
 
 Each unit capacitor sits behind a sense resistor of about 240 Ohm (rppd) from
 its sensed node, which carries the steering switch, the comparator input and
